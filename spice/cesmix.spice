@@ -9,7 +9,12 @@ xdac IFP IFN T5 T4 T3 T2 T1 T0 CMPEN NB VDD VSS trimdac
 xcmp IFP IFN CLK CMPEN CMP NB PB VDD VSS comparator
 
 * WIRE LOAD ESTIMATES
-* About 0.2 fF/um on metal 2 to 3, from the planned floorplan, until the layout replaces them.
+* About 0.2 fF/um on metal 2 to 3, from the planned floorplan. The wiring inside the core is drawn
+* and extracted, so only the nets between the blocks keep an estimate.
+cwrfp RFP VSS 30f    $ RF pads to the core's gm gates, 150 um
+cwrfn RFN VSS 30f    $ RF pads to the core's gm gates, 150 um
+cwlobp LOBP VSS 40f  $ lobuf to the core's quad gates, 200 um
+cwlobn LOBN VSS 40f  $ lobuf to the core's quad gates, 200 um
 cwpg PG VSS 60f     $ CMFB output to the PMOS load gates, 300 um
 cwcms CMS VSS 20f   $ CM sense tap to cmfbamp, 100 um
 cwnb NB VSS 80f     $ bias rail to every sink, 400 um
