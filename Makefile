@@ -39,10 +39,22 @@ twotone:
 	@echo "make twotone: the model that runs the long two-tone records is not built yet (signoff/pending)"; exit 1
 
 # SIGN-OFF
+# Every configuration runs at once. The core's takes a quarter of the cores, since its layout
+# checks and short conversions finish long before the whole-circuit transients of the mixer's.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: setup all
 	$(VENV)/bin/python -m pytest -q tests
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; done
+	@mkdir -p build/signoff
+	@cores=$$(nproc); share=$$(( cores / 4 > 0 ? cores / 4 : 1 )); rest=$$(( cores - share > 0 ? cores - share : 1 )); \
+	pids=""; for config in $(CONFIGS); do \
+	  case $$config in */core.toml) jobs=$$share ;; *) jobs=$$rest ;; esac; \
+	  echo "signoff run $$config -j $$jobs"; \
+	  signoff run $$config -j $$jobs >build/signoff/$$(basename $$config .toml).out 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).out; done; \
+	exit $$status
 
 # NETLISTS
 netlists: $(NETLISTS)
