@@ -126,3 +126,77 @@ part of the design or of its port rules.
        common mode set to 0.69 VDD (VDD - 0.55 V at tt).
      - conversion bench prints the gain with the IF outputs displaced by a differential DC
        current at every corner; twotone bench
+
+The plan was updated once the first circuit stood on the schematic at every corner, and a third
+review read it with the netlists, benches and scripts of that circuit, looking for a planned check,
+bench, row or budget that cannot show what it claims. R17 came from reading the wake script, R18
+from its record at tt and ss_cold, and R24 from the bias schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The wake figure took the later of DONE and the last 1 mV movement of the IF offset, so a
+       search that ends at a rail with 59 mV left still reads about 1100 ns and a crossed
+       comparator passes.
+     - high
+     - The IF counts as calibrated from the time after which DONE is high and the LO-averaged
+       offset stays inside the specification's 8 mV until the RF tone starts. When that never
+       happens, the figure is the record's length from EN.
+     - tests of the wake measurement on a record that ends at a rail and on a good one; the
+       crossed-comparator fault on ``wake_time``
+   * - R18
+     - Start-up was unbounded. The IF common mode sits at VDD for 100 ns after EN, falls to
+       0.19 V (0.12 V at ss_cold) about 200 ns after EN, and is back within 10 mV only near 290 ns,
+       while the earliest first strobe comes 450 ns after EN.
+     - medium
+     - The ``startup`` row holds the time from EN to the IF common mode within 10 mV of its
+       calibrated value to 450 ns at every corner.
+     - wake bench (``cm_settled_ns``) at every corner and at the crossings
+   * - R19
+     - Once the core is drawn, decks that call gm, quad or ifload stop, and a fault planted in
+       ``gm.sch`` alone never reaches the extracted core, so the model cannot be fitted and
+       ``model_gain`` cannot move.
+     - high
+     - The model is fitted to runs of the extracted core with its real neighbours, and the sink
+       fault is planted where the simulated netlist sees it.
+     - not built yet: the model and its bench are listed in ``signoff/pending``
+   * - R20
+     - A bench PMOS reference carries its own 20 uA in power-down too, so counting its supply
+       reads over 20 uA for any design.
+     - high
+     - The reference keeps running, and the power-down figure adds only the current that the
+       mirror delivers into the IBIAS pin, read through a 0 V source, to the current into VDD.
+     - powerdown bench at ff_hot
+   * - R21
+     - The noise script sorted generators by the ``xgm.`` device prefix, which the flat extraction
+       renumbers, so over half of the output noise would be read as post-switch.
+     - medium
+     - Generators are sorted by the nets they touch, which the extraction keeps.
+     - a test that a renumbered netlist gives the same shares; noise bench on the extracted core
+   * - R22
+     - The extracted core slows every deck that reaches it, the faults run after the clean checks,
+       and the core's configuration ran after the mixer's: 32 to 38 minutes against the 30 minute
+       aim.
+     - medium
+     - ``make test`` starts both configurations at once, each with its own share of the cores.
+     - CI wall time printed by ``.ci/run``
+   * - R23
+     - The 20 to 40 fF that extraction adds on DP/DN costs 0.3 to 1 dB at 913 MHz, which the
+       model's DC sweeps cannot see.
+     - medium
+     - The model takes the DP/DN loss from an .ac of the core at 915 MHz and prints each error
+       term apart.
+     - not built yet: the model and its bench are listed in ``signoff/pending``
+   * - R24
+     - The bias cell clamped IBIAS to VSS while EN was low, so the reference's 20 uA kept flowing
+       outside ``i(vdd)``, four times the power-down limit.
+     - high
+     - No clamp on IBIAS. The IBIAS diode is switched out in power-down, so the pin draws nothing.
+     - powerdown bench at ff_hot, counted as in R20
