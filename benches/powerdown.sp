@@ -3,7 +3,14 @@
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-ibias vbench ibias_pin 20u
+
+* IBIAS FROM A BENCH MIRROR
+* The reference stays on in power-down, as a receiver's would. W/L = 16/4 delivers 19.96 uA at tt
+* into the pin at 0.72 V, and 19.93 to 19.98 uA at ss_cold and ff_hot.
+iref ibias_ref 0 20u
+xmref ibias_ref ibias_ref vbench vbench sky130_fd_pr__pfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmout ibias_out ibias_ref vbench vbench sky130_fd_pr__pfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+vibias ibias_out ibias_pin 0
 
 * RF: 50 ohm per side behind the 20 pF DC block, no signal
 rrfp rfbp 0 50
@@ -41,16 +48,21 @@ abin [clk en cmp] [dclk den dcmp] to_logic
 alogic [dcmp den dclk] [ddone dcmpen d5 d4 d3 d2 d1 d0] cal_logic
 aout [ddone dcmpen d5 d4 d3 d2 d1 d0] [done cmpen t5 t4 t3 t2 t1 t0] to_analog
 
-.save i(vdd) v(cmp) v(cmpen) v(xdut.pg) v(xdut.nb) v(xdut.pb)
+.save i(vdd) i(vibias) v(cmp) v(cmpen) v(xdut.pg) v(xdut.nb) v(xdut.pb)
 .tran 1n 10u 0 1n
 .control
 run
 
 * CURRENT
-* Mean over the last 2 us, 20 clock periods, long after every node has discharged.
+* Means over the last 2 us, 20 clock periods, long after every node has discharged. The mirror's
+* reference current is left out, since it flows whatever the mixer does, but what its output
+* delivers into IBIAS is counted.
 meas tran supply_mean avg i(vdd) from=8u to=10u
-let supply_ua = abs(supply_mean)*1e6
-print supply_ua
+meas tran ibias_mean avg i(vibias) from=8u to=10u
+let supply_ua = (abs(supply_mean) + abs(ibias_mean))*1e6
+let vdd_ua = abs(supply_mean)*1e6
+let ibias_ua = abs(ibias_mean)*1e6
+print supply_ua vdd_ua ibias_ua
 
 * CLAMPS AND THE RESET LATCH
 meas tran cmp_max max v(cmp) from=8u to=10u

@@ -3,7 +3,14 @@
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-ibias vbench ibias_pin 20u
+
+* IBIAS FROM A BENCH MIRROR
+* The reference stays on in power-down, as a receiver's would. W/L = 16/4 delivers 19.96 uA at tt
+* into the pin at 0.72 V, and 19.93 to 19.98 uA at ss_cold and ff_hot.
+iref ibias_ref 0 20u
+xmref ibias_ref ibias_ref vbench vbench sky130_fd_pr__pfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmout ibias_out ibias_ref vbench vbench sky130_fd_pr__pfet_01v8 l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+vibias ibias_out ibias_pin 0
 
 * RF: 50 ohm per side behind the 20 pF DC block, tone after calibration
 .param rf_emf=10m
@@ -44,12 +51,12 @@ abin [clk en cmp] [dclk den dcmp] to_logic
 alogic [dcmp den dclk] [ddone dcmpen d5 d4 d3 d2 d1 d0] cal_logic
 aout [ddone dcmpen d5 d4 d3 d2 d1 d0] [done cmpen t5 t4 t3 t2 t1 t0] to_analog
 
-.save v(ifp) v(ifn) v(en) v(clk) v(done) v(rfsp) v(rfsn) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+.save v(ifp) v(ifn) v(en) v(clk) v(done) v(rfsp) v(rfsn) i(vdd) i(vibias) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .tran 20p 2.4u 0 20p
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(ifp) v(ifn) v(en) v(clk) v(done) v(rfsp) v(rfsn) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata wake.txt v(ifp) v(ifn) v(en) v(clk) v(done) v(rfsp) v(rfsn) i(vdd) i(vibias) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

@@ -25,7 +25,7 @@ def lo_average(t, x, start, stop):
 
 
 def main():
-    names = ["time", "v(ifp)", "v(ifn)", "v(en)", "v(clk)", "v(done)", "v(rfsp)", "v(rfsn)", "i(vdd)"]
+    names = ["time", "v(ifp)", "v(ifn)", "v(en)", "v(clk)", "v(done)", "v(rfsp)", "v(rfsn)", "i(vdd)", "i(vibias)"]
     codes = ["v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
     record = measure.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt"), names + codes)
     t = record["time"]
@@ -53,6 +53,7 @@ def main():
     print(f"calibrated_ns = {(settled - enable) * 1e9:.2f}")
     print(f"gain_db = {measure.gain_db(output, emf):.3f}")
     print(f"supply_ma = {-measure.mean_value(t, record['i(vdd)'], *WINDOW) * 1e3:.4f}")
+    print(f"ibias_ua = {abs(measure.mean_value(t, record['i(vibias)'], *WINDOW)) * 1e6:.3f}")
     print(f"if_cm_v = {common:.4f}")
     print(f"final_code = {code}")
     print(f"residual_mv = {abs(final) * 1e3:.3f}")

@@ -22,7 +22,7 @@ T {copy of the PB diode current into the NB diode} 880 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M10 L=1 W=60 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {NB diode at the density of the IBIAS diode, 3 x its current for a fast NB} 1180 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M11 L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {takes the bench current to VSS in power-down} 1480 300 0 0 0.2 0.2 {}
+T {holds the IBIAS mirror gates low in power-down, while the pin switch is open. W = 2 empties their 0.3 pF within a few ns} 1480 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -50,12 +50,12 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=en_buf}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=ENB}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VDD}
-C {lab_pin.sym} 20 220 0 1 {name=l25 lab=IBIAS}
-C {lab_pin.sym} -20 250 0 0 {name=l26 lab=IBIAS}
+C {lab_pin.sym} 20 220 0 1 {name=l25 lab=ibias_gate}
+C {lab_pin.sym} -20 250 0 0 {name=l26 lab=ibias_gate}
 C {lab_pin.sym} 20 280 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 320 220 0 1 {name=l29 lab=PB}
-C {lab_pin.sym} 280 250 0 0 {name=l30 lab=IBIAS}
+C {lab_pin.sym} 280 250 0 0 {name=l30 lab=ibias_gate}
 C {lab_pin.sym} 320 280 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 250 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 620 220 0 1 {name=l33 lab=VDD}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 1220 220 0 1 {name=l41 lab=NB}
 C {lab_pin.sym} 1180 250 0 0 {name=l42 lab=NB}
 C {lab_pin.sym} 1220 280 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l44 lab=VSS}
-C {lab_pin.sym} 1520 220 0 1 {name=l45 lab=IBIAS}
+C {lab_pin.sym} 1520 220 0 1 {name=l45 lab=ibias_gate}
 C {lab_pin.sym} 1480 250 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} 1520 280 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 250 0 1 {name=l48 lab=VSS}
@@ -115,6 +115,12 @@ C {lab_pin.sym} 1520 720 0 1 {name=l120 lab=VDD}
 C {lab_pin.sym} 1480 750 0 0 {name=l121 lab=nb_low}
 C {lab_pin.sym} 1520 780 0 1 {name=l122 lab=kick_n}
 C {lab_pin.sym} 1520 750 0 1 {name=l123 lab=VDD}
+T {IBIAS pin switch, open in power-down so the pin draws nothing. W = 8 because it has about 0.1 V of overdrive at ss_cold, where it drops 22 mV} 580 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M21 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l124 lab=IBIAS}
+C {lab_pin.sym} 580 500 0 0 {name=l125 lab=en_buf}
+C {lab_pin.sym} 620 530 0 1 {name=l126 lab=ibias_gate}
+C {lab_pin.sym} 620 500 0 1 {name=l127 lab=VSS}
 T {NB clamp} -20 550 0 0 0.2 0.2 {}
 T {PB clamp} 280 550 0 0 0.2 0.2 {}
 T {kick switch} 280 800 0 0 0.2 0.2 {}
