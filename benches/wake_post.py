@@ -1,8 +1,6 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
 from model import measure
 
@@ -10,18 +8,11 @@ LO = 913e6
 RF = 915e6
 IF = 2e6
 EDGES_TO_DONE = 11
-SETTLED_V = 1e-3
+OFFSET_LIMIT = 8e-3
+CM_TOLERANCE = 10e-3
+CM_REFERENCE = 100e-9
 TONE_START = 1.3e-6
 WINDOW = (1.4e-6, 2.4e-6)
-
-
-def lo_average(t, x, start, stop):
-    """Mean over each LO period from start to stop, as (period end times, means)."""
-    period = 1.0 / LO
-    ends = np.arange(start + period, stop, period)
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)))
-    area = np.interp(ends, t, cumulative) - np.interp(ends - period, t, cumulative)
-    return ends, area / period
 
 
 def main():
@@ -31,32 +22,44 @@ def main():
     t = record["time"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     difference = record["v(ifp)"] - record["v(ifn)"]
+    common = (record["v(ifp)"] + record["v(ifn)"]) / 2
 
-    enable, done, edges = measure.calibration_edges(t, record["v(en)"], record["v(done)"], record["v(clk)"], vdd / 2)
-    if edges != EDGES_TO_DONE:
-        sys.exit(f"DONE rose at clock edge {edges} after EN, not {EDGES_TO_DONE}")
-    if done > TONE_START:
-        sys.exit("DONE rose after the RF tone started")
+    # EDGES FROM EN TO DONE
+    # A DONE at the wrong edge means a broken record or logic, so the run stops. A DONE that
+    # never rises is a failed calibration and gives failing figures below.
+    done = None
+    if len(measure.rising_edges(t, record["v(done)"], vdd / 2)):
+        enable, done, edges = measure.calibration_edges(t, record["v(en)"], record["v(done)"], record["v(clk)"], vdd / 2)
+        if edges != EDGES_TO_DONE:
+            sys.exit(f"DONE rose at clock edge {edges} after EN, not {EDGES_TO_DONE}")
+        print(f"edges_to_done = {edges}")
+    else:
+        enable_edges = measure.rising_edges(t, record["v(en)"], vdd / 2)
+        if len(enable_edges) != 1:
+            sys.exit(f"expected one EN edge, saw {len(enable_edges)}")
+        enable = enable_edges[0]
 
-    ends, means = lo_average(t, difference, enable, TONE_START)
-    final = means[-1]
-    unsettled = ends[np.abs(means - final) > SETTLED_V]
-    settled = max(done, unsettled[-1] if len(unsettled) else enable)
+    # CALIBRATION AND START-UP
+    calibrated = measure.calibrated_time(t, difference, enable, done, TONE_START, OFFSET_LIMIT, 1 / LO)
+    settled = measure.settled_time(t, common, enable, done, CM_REFERENCE, CM_TOLERANCE, 1 / LO)
+    print(f"calibrated_ns = {calibrated * 1e9:.2f}")
+    print(f"cm_settled_ns = {settled * 1e9:.2f}")
 
+    # CONVERSION AFTER CALIBRATION
     emf = measure.tone_amplitude(t, record["v(rfsp)"] - record["v(rfsn)"], RF, *WINDOW)
     output = measure.tone_amplitude(t, difference, IF, *WINDOW)
-    bits = [measure.mean_value(t, record[name], done + 50e-9, TONE_START) > vdd / 2 for name in codes]
-    code = int("".join("1" if bit else "0" for bit in bits), 2)
-    common = measure.mean_value(t, (record["v(ifp)"] + record["v(ifn)"]) / 2, *WINDOW)
-
-    print(f"edges_to_done = {edges}")
-    print(f"calibrated_ns = {(settled - enable) * 1e9:.2f}")
     print(f"gain_db = {measure.gain_db(output, emf):.3f}")
     print(f"supply_ma = {-measure.mean_value(t, record['i(vdd)'], *WINDOW) * 1e3:.4f}")
     print(f"ibias_ua = {abs(measure.mean_value(t, record['i(vibias)'], *WINDOW)) * 1e6:.3f}")
-    print(f"if_cm_v = {common:.4f}")
-    print(f"final_code = {code}")
-    print(f"residual_mv = {abs(final) * 1e3:.3f}")
+    print(f"if_cm_v = {measure.mean_value(t, common, *WINDOW):.4f}")
+
+    # FINAL CODE AND RESIDUAL
+    if done is not None and done + 50e-9 < TONE_START:
+        bits = [measure.mean_value(t, record[name], done + 50e-9, TONE_START) > vdd / 2 for name in codes]
+        code = int("".join("1" if bit else "0" for bit in bits), 2)
+        _, means = measure.period_means(t, difference, enable, TONE_START, 1 / LO)
+        print(f"final_code = {code}")
+        print(f"residual_mv = {abs(means[-1]) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

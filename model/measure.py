@@ -90,6 +90,60 @@ def mean_value(t, x, start, stop):
     return np.trapezoid(values, times) / (stop - start)
 
 
+def period_means(t, x, start, stop, period):
+    """Mean of x over each whole period from start, as (period end times, means)."""
+    t, x = check_record(t, x)
+    if not (period > 0 and t[0] <= start and start + period <= stop <= t[-1]):
+        raise ValueError(f"periods of {period:g} s from {start:g} to {stop:g} s do not fit the record")
+    ends = start + period * np.arange(1, int(math.floor((stop - start) / period * (1 + 1e-12))) + 1)
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)))
+    area = np.interp(ends, t, cumulative) - np.interp(ends - period, t, cumulative)
+    return ends, area / period
+
+
+# WAKE
+def calibrated_time(t, offset, enable, done, stop, limit, period):
+    """Time from EN after which DONE is high and the period-averaged offset stays within limit until stop.
+
+    offset is averaged over whole periods (the LO's) from EN. The IF counts as calibrated at the
+    end of the last period outside the limit, or at DONE if that is later. done is None when DONE
+    never rose. When the IF is never calibrated before stop (DONE missing or late, or the last
+    period still outside), the record's length from EN is returned, so the figure fails.
+    """
+    t, offset = check_record(t, offset)
+    if not (limit > 0 and t[0] <= enable < stop <= t[-1]):
+        raise ValueError("calibration window needs a positive limit and EN before stop inside the record")
+    never = t[-1] - enable
+    if done is None or not enable < done < stop:
+        return never
+    ends, means = period_means(t, offset, enable, stop, period)
+    outside = np.abs(means) > limit
+    if outside[-1]:
+        return never
+    settled = ends[np.nonzero(outside)[0][-1]] if outside.any() else enable
+    return max(settled, done) - enable
+
+
+def settled_time(t, x, enable, done, reference, tolerance, period):
+    """Last time from EN at which the period-averaged x lies more than tolerance from its final value.
+
+    The final value is the mean of x over the reference time just before DONE, and the search
+    runs from EN to DONE. done is None when DONE never rose, and then the record's length from EN
+    is returned, so the figure fails.
+    """
+    t, x = check_record(t, x)
+    if not (tolerance > 0 and reference > 0 and t[0] <= enable < t[-1]):
+        raise ValueError("settling needs a positive tolerance and reference time, and EN inside the record")
+    if done is None or done > t[-1]:
+        return t[-1] - enable
+    if done - reference < enable:
+        raise ValueError(f"DONE at {done:g} s leaves no {reference:g} s reference window after EN")
+    final = mean_value(t, x, done - reference, done)
+    ends, means = period_means(t, x, enable, done, period)
+    outside = np.abs(means - final) > tolerance
+    return ends[np.nonzero(outside)[0][-1]] - enable if outside.any() else 0.0
+
+
 # GAIN AND INTERCEPT
 def gain_db(amplitude_out, amplitude_in):
     out = abs(amplitude_out)

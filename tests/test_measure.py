@@ -337,3 +337,139 @@ def test_calibration_edges_refuses_missing_done():
     t = np.linspace(0.0, 10.0, 101)
     with pytest.raises(ValueError):
         measure.calibration_edges(t, (t > 2).astype(float), np.zeros_like(t), (t > 5).astype(float), 0.5)
+
+
+# WAKE
+PERIOD = 1 / LO
+ENABLE = 53e-9
+TONE = 1.3e-6
+
+
+def lo_ripple(t, amplitude):
+    """An LO ripple with its third harmonic, which averages to zero over every whole period."""
+    phase = 2 * math.pi * LO * (t - ENABLE) + 0.3
+    return amplitude * (np.sin(phase) + np.sin(3 * phase) / 3)
+
+
+def wake_record(before, after, step_periods, tail=None, tail_start=None):
+    """Differential offset at before until EN + step_periods LO periods, then at after, with ripple."""
+    t = np.linspace(0.0, 2.4e-6, 400001)
+    step = ENABLE + step_periods * PERIOD
+    x = np.where(t < step, before, after) + lo_ripple(t, 0.05)
+    if tail is not None:
+        x = np.where(t < tail_start, x, tail + lo_ripple(t, 0.05))
+    return t, x
+
+
+def test_period_means_of_a_ripple_and_a_level():
+    t, x = wake_record(0.02, 0.02, 0)
+    ends, means = measure.period_means(t, x, ENABLE, TONE, PERIOD)
+    assert ends[0] == pytest.approx(ENABLE + PERIOD)
+    assert len(ends) == int((TONE - ENABLE) / PERIOD)
+    assert means == pytest.approx(0.02, abs=1e-5)
+
+
+@pytest.mark.parametrize("before", [0.03, -0.03])
+def test_calibrated_time_at_the_last_period_outside(before):
+    # The step lies 0.3 of the way into period 701, whose mean is still outside 8 mV.
+    t, x = wake_record(before, math.copysign(0.002, before), 700.3)
+    done = ENABLE + 400 * PERIOD
+    calibrated = measure.calibrated_time(t, x, ENABLE, done, TONE, 8e-3, PERIOD)
+    assert calibrated == pytest.approx(701 * PERIOD, abs=0.1 * PERIOD)
+
+
+def test_calibrated_time_in_the_period_mean():
+    # Here the mean of the step's own period is 0.8 * 2 + 0.2 * 30 = 7.6 mV, inside the limit.
+    t, x = wake_record(-0.03, -0.002, 700.2)
+    calibrated = measure.calibrated_time(t, x, ENABLE, ENABLE + 400 * PERIOD, TONE, 8e-3, PERIOD)
+    assert calibrated == pytest.approx(700 * PERIOD, abs=0.1 * PERIOD)
+
+
+def test_calibrated_time_waits_for_done():
+    t, x = wake_record(0.03, 0.002, 300.3)
+    done = ENABLE + 1046e-9
+    assert measure.calibrated_time(t, x, ENABLE, done, TONE, 8e-3, PERIOD) == pytest.approx(1046e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("rail", [0.059, -0.059])
+def test_calibrated_time_of_a_search_at_a_rail(rail):
+    t, x = wake_record(0.03, rail, 700.3)
+    calibrated = measure.calibrated_time(t, x, ENABLE, ENABLE + 1046e-9, TONE, 8e-3, PERIOD)
+    assert calibrated == pytest.approx(2.4e-6 - ENABLE, abs=1e-15)
+
+
+def test_calibrated_time_of_an_offset_that_leaves_before_the_tone():
+    t, x = wake_record(0.03, 0.002, 700.3, tail=0.012, tail_start=1.2e-6)
+    calibrated = measure.calibrated_time(t, x, ENABLE, ENABLE + 1046e-9, TONE, 8e-3, PERIOD)
+    assert calibrated == pytest.approx(2.4e-6 - ENABLE, abs=1e-15)
+
+
+def test_calibrated_time_without_done():
+    t, x = wake_record(0.03, 0.002, 300.3)
+    assert measure.calibrated_time(t, x, ENABLE, None, TONE, 8e-3, PERIOD) == pytest.approx(2.4e-6 - ENABLE)
+    assert measure.calibrated_time(t, x, ENABLE, 1.35e-6, TONE, 8e-3, PERIOD) == pytest.approx(2.4e-6 - ENABLE)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "backwards", "window"])
+def test_calibrated_time_refuses_garbled_record(damage):
+    t, x = wake_record(0.03, 0.002, 700.3)
+    stop = TONE
+    if damage == "nan":
+        x[1000] = np.nan
+    elif damage == "short":
+        x = x[:-1]
+    elif damage == "backwards":
+        t[1000], t[1001] = t[1001], t[1000]
+    else:
+        stop = 3e-6
+    with pytest.raises(ValueError):
+        measure.calibrated_time(t, x, ENABLE, ENABLE + 400 * PERIOD, stop, 8e-3, PERIOD)
+
+
+def common_mode_record(step_periods, level, final=1.25, after_done=None, done=None):
+    """IF common mode at VDD, then at level until EN + step_periods LO periods, then at final."""
+    t = np.linspace(0.0, 2.4e-6, 400001)
+    step = ENABLE + step_periods * PERIOD
+    x = np.where(t < ENABLE + 100e-9, 1.8, np.where(t < step, level, final)) + lo_ripple(t, 0.1)
+    if after_done is not None:
+        x = np.where(t < done, x, after_done + lo_ripple(t, 0.1))
+    return t, x
+
+
+@pytest.mark.parametrize("level", [0.19, 1.31])
+def test_settled_time_at_the_last_period_outside(level):
+    # The step lies 0.4 of the way into period 266, whose mean is still more than 10 mV away.
+    done = ENABLE + 1046e-9
+    t, x = common_mode_record(265.4, level, after_done=1.28, done=done)
+    settled = measure.settled_time(t, x, ENABLE, done, 100e-9, 10e-3, PERIOD)
+    assert settled == pytest.approx(266 * PERIOD, abs=0.1 * PERIOD)
+
+
+def test_settled_time_against_the_mean_before_done():
+    # The final value is taken before DONE, so a level within 10 mV of the start-up value but
+    # 15 mV off the value before DONE counts as outside.
+    done = ENABLE + 1046e-9
+    t, x = common_mode_record(265.4, 1.25)
+    x = np.where((t > ENABLE + 600e-9) & (t < done), x + 0.015, x)
+    settled = measure.settled_time(t, x, ENABLE, done, 100e-9, 10e-3, PERIOD)
+    assert settled == pytest.approx(600e-9, abs=PERIOD)
+
+
+def test_settled_time_without_done():
+    t, x = common_mode_record(265.4, 0.19)
+    assert measure.settled_time(t, x, ENABLE, None, 100e-9, 10e-3, PERIOD) == pytest.approx(2.4e-6 - ENABLE)
+
+
+@pytest.mark.parametrize("damage", ["nan", "early_done", "tolerance"])
+def test_settled_time_refuses_garbled_input(damage):
+    t, x = common_mode_record(265.4, 0.19)
+    done, tolerance = ENABLE + 1046e-9, 10e-3
+    if damage == "nan":
+        x[2000] = np.inf
+    elif damage == "early_done":
+        done = ENABLE + 50e-9
+    else:
+        tolerance = 0.0
+    with pytest.raises(ValueError):
+        measure.settled_time(t, x, ENABLE, done, 100e-9, tolerance, PERIOD)
+
