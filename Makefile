@@ -38,6 +38,19 @@ iip3: setup all
 twotone:
 	@echo "make twotone: the model that runs the long two-tone records is not built yet (signoff/pending)"; exit 1
 
+# CROSSINGS AND MISMATCH, OUTSIDE CI
+# Tables go to build/crossings.md and build/mismatch.md. JOBS caps the simulations run at once.
+JOBS ?= 3
+CROSSING_BENCHES ?= conversion cmfb noise powerdown wake
+
+.PHONY: crossings mismatch
+
+crossings: setup all
+	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --jobs $(JOBS)
+
+mismatch: setup all
+	$(PYTHON) benches/mismatch.py --jobs $(JOBS)
+
 # SIGN-OFF
 # Every configuration runs at once. The core's takes a quarter of the cores, since its layout
 # checks and short conversions finish long before the whole-circuit transients of the mixer's.
