@@ -48,7 +48,9 @@ rif ifp ifn 50k
 .include $ROOT/spice/cesmix.spice
 xdut vdd 0 rfp rfn lop lon ifp ifn ibias_pin en clk cmpen cmp t5 t4 t3 t2 t1 t0 cesmix
 
-* Every run below writes each generator's output density to its own file for the post script.
+* Every run below writes each generator's output density to its own file for the post script,
+* which sorts the generators by the nets they touch in this deck as signoff runs it (run.sp with
+* the cells it supplies), so a renumbered extraction of the core is sorted as its schematic.
 * Pre-switch noise is taken in one LO state at the odd LO harmonics plus and minus the IF, and
 * post-switch noise at the IF in both states and at the crossing.
 .control

@@ -19,32 +19,73 @@ LO_WINDOW = (2.2e-9, 2.2e-9 + 5 / LO)
 
 PROBE = "rif"
 SOURCE = ("rrfp", "rrfn")
-PRE_SWITCH = ("xdut.xcore.xgm.", "rrfp", "rrfn")
 
-# SHARE GROUPS
-GROUPS = (
-    ("source", ("rrfp", "rrfn")),
-    ("gm_pair", ("xdut.xcore.xgm.xm1", "xdut.xcore.xgm.xm2")),
-    ("sinks", ("xdut.xcore.xgm.xm3", "xdut.xcore.xgm.xm4")),
-    ("degeneration", ("xdut.xcore.xgm.xr1",)),
-    ("gate_bias", ("xdut.xcore.xgm.xr3", "xdut.xcore.xgm.xr4")),
-    ("replica", ("xdut.xcore.xgm.",)),
-    ("pmos_loads", ("xdut.xcore.xload.xm",)),
-    ("load_resistors", ("xdut.xcore.xload.xr1", "xdut.xcore.xload.xr2")),
-    ("cm_sense", ("xdut.xcore.xload.xr3", "xdut.xcore.xload.xr4")),
-    ("switches", ("xdut.xcore.xquad.",)),
-    ("lo_buffer", ("xdut.xlobuf.", "rlop", "rlon")),
-    ("cmfb", ("xdut.xcmfb.",)),
-    ("dac", ("xdut.xdac.",)),
-    ("bench_load", ("rif",)),
-)
+# NETS
+# Generators are sorted by the nets they touch, in net_name's spelling, because an extracted core
+# is one flat subcircuit whose devices are renumbered and whose inner nets keep their names
+# (xdut.xcore.xgm.source_p on the schematic, xdut.xcore.xgm_source_p once extracted).
+IF_SIDE = {"ifp", "ifn"}
+RF_SOURCE = {"rfsp", "rfsn"}
+GATES = {"rfp", "rfn"}
+DRAINS = {"xdut_xcore_dp", "xdut_xcore_dn"}
+SOURCES = {"xdut_xcore_xgm_source_p", "xdut_xcore_xgm_source_n"}
+GATE_BIAS = {"xdut_xcore_xgm_gate_bias", "xdut_xcore_xgm_replica_source"}
+PRE_SWITCH = RF_SOURCE | {"rfbp", "rfbn"} | GATES | DRAINS | SOURCES | GATE_BIAS
+QUAD_GATES = {"xdut_lobp", "xdut_lobn"}
+LO_INPUT = {"losp", "losn", "lop", "lon"}
+
+# SHARE GROUPS, in the order printed
+GROUPS = ("source", "gm_pair", "sinks", "degeneration", "gate_bias", "replica", "pmos_loads", "load_resistors",
+          "cm_sense", "switches", "lo_buffer", "cmfb", "dac", "bench_load", "other")
 
 
-def group_of(name):
-    for group, prefixes in GROUPS:
-        if any(name.startswith(prefix) for prefix in prefixes):
-            return group
+def inside(nets, block):
+    return any(net.startswith(block) for net in nets)
+
+
+def pre_switch(nets):
+    """The transconductor's side of DP/DN and the RF source; anything that reaches the IF is post-switch."""
+    return not nets & IF_SIDE and bool(nets & PRE_SWITCH)
+
+
+def group_of(nets):
+    if nets & RF_SOURCE:
+        return "source"
+    if nets & IF_SIDE:
+        if nets & QUAD_GATES:
+            return "switches"
+        if inside(nets, "xdut_xdac_"):
+            return "dac"
+        if inside(nets, "xdut_xcmp_"):
+            return "other"
+        if "xdut_pg" in nets:
+            return "pmos_loads"
+        if "xdut_cms" in nets:
+            return "cm_sense"
+        if "vdd" in nets:
+            return "load_resistors"
+        return "bench_load" if nets <= IF_SIDE | {"0"} else "other"
+    if nets & DRAINS and nets & GATES:
+        return "gm_pair"
+    if nets & SOURCES:
+        return "degeneration" if nets >= SOURCES else "sinks"
+    if nets & GATE_BIAS:
+        return "gate_bias" if nets & GATES else "replica"
+    if nets & (QUAD_GATES | LO_INPUT) or inside(nets, "xdut_xlobuf_"):
+        return "lo_buffer"
+    if nets & {"xdut_pg", "xdut_cms"} or inside(nets, "xdut_xcmfb_"):
+        return "cmfb"
+    if inside(nets, "xdut_xdac_"):
+        return "dac"
     return "other"
+
+
+def grouped_shares(shares, nets):
+    """Each group's part of the output noise, from each generator's share and the nets it touches."""
+    grouped = dict.fromkeys(GROUPS, 0.0)
+    for name, share in shares.items():
+        grouped[group_of(measure.generator_nets(nets, name))] += share
+    return grouped
 
 
 def main():
@@ -57,8 +98,11 @@ def main():
             sys.exit(f"{path} holds {frequency:g} Hz, not {freq:g} Hz")
         return power, flicker
 
+    # The deck as signoff ran it, with the cells it supplied
+    nets = measure.device_nets(os.path.join(folder, "run.sp"), os.environ.get("PDK_ROOT", "/opt/pdk"))
+
     def pre(name):
-        return any(name == prefix or name.startswith(prefix) for prefix in PRE_SWITCH)
+        return pre_switch(measure.generator_nets(nets, name))
 
     drive = measure.read_wrdata(os.path.join(folder, "lo_drive.txt"), ["time", "v(xdut.lobp)", "v(xdut.lobn)"])
     difference = drive["v(xdut.lobp)"] - drive["v(xdut.lobn)"]
@@ -71,15 +115,13 @@ def main():
 
     factor, shares = measure.ssb_noise_factor(folded, held, crossing, PROBE, SOURCE, crossing_fraction,
                                               crossing_flicker)
-    grouped = {}
-    for name, share in shares.items():
-        grouped[group_of(name)] = grouped.get(group_of(name), 0.0) + share
+    grouped = grouped_shares(shares, nets)
 
     print(f"nf_ssb_db = {10 * math.log10(factor):.2f}")
     print(f"noise_factor = {factor:.2f}")
     print(f"crossing_fraction = {crossing_fraction:.4f}")
-    for group, _ in GROUPS + (("other", ()),):
-        print(f"share_{group}_pct = {100 * grouped.get(group, 0.0):.2f}")
+    for group in GROUPS:
+        print(f"share_{group}_pct = {100 * grouped[group]:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -267,6 +269,147 @@ def read_noise_densities(path):
     if any(name not in power or value > power[name] * 1.0001 for name, value in flicker.items()):
         raise ValueError(f"{path}: a flicker part exceeds its generator")
     return values["frequency"], power, flicker
+
+
+# NETLIST
+# Nodes of each element letter. A subcircuit call (x) takes every name ahead of its subcircuit's.
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "f": 2, "h": 2, "b": 2, "w": 2,
+                 "e": 4, "g": 4, "m": 4, "s": 4, "t": 4, "q": 3, "j": 3, "k": 0, "a": 0}
+NOISY = set("rdmqjsw")
+
+
+def spice_lines(path, kit_root=None, top=True):
+    """Lines of a SPICE netlist in lower case, continuations joined and comments and control blocks dropped.
+
+    Included files are read in place, except those under kit_root (the kit's models), and .lib
+    sections are not read, so the kit's subcircuits stay undefined.
+    """
+    path = Path(path)
+    with open(path) as handle:
+        raw = handle.read().splitlines()
+    if top:
+        raw = raw[1:]
+    joined = []
+    for line in raw:
+        if line.startswith("+"):
+            if not joined:
+                raise ValueError(f"{path}: continuation without a line")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    lines = []
+    control = False
+    for line in joined:
+        line = re.sub(r"(^|\s)[$;].*", "", line).strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif line.startswith((".include ", ".inc ")):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            included = (path.parent / name).resolve()
+            if kit_root and Path(kit_root).resolve() in included.parents:
+                continue
+            lines += spice_lines(included, kit_root, top=False)
+        else:
+            lines.append(line)
+    return lines
+
+
+def net_name(name):
+    """One spelling for a net, whether the hierarchy is kept (x1.n) or flattened by extraction (x1/n, x1_n)."""
+    return name.replace(".", "_").replace("/", "_")
+
+
+def device_nets(path, kit_root=None):
+    """Nets that each noise generator of a netlist touches, keyed as read_noise_densities names them.
+
+    A call of a subcircuit that the netlist does not define (a kit device) is one generator,
+    named by its full instance path (xdut.xcore.xgm.xm1). A primitive element that makes noise
+    is named by itself at the top (rrfp), and inside a subcircuit by the path of that subcircuit,
+    as ngspice's noise names give it. Nets are full paths in the spelling of net_name, with 0 for
+    ground.
+    """
+    lines = spice_lines(path, kit_root)
+    subcircuits = {}
+    top = []
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = line.split("=", 1)[0].split()
+            if "=" in line:
+                ports = ports[:-1]
+            ports = [word for word in ports[2:] if word != "params:"]
+            current = subcircuits[words[1]] = (ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise ValueError(f"{path}: .ends outside a subcircuit")
+            current = None
+        elif words[0].startswith("."):
+            continue
+        else:
+            (current[1] if current else top).append(line)
+    if current is not None:
+        raise ValueError(f"{path}: subcircuit without .ends")
+
+    nets = {}
+
+    def add(key, names):
+        nets.setdefault(key, set()).update(net_name(name) for name in names)
+
+    def expand(elements, path_names, mapping):
+        def full(node):
+            if node in mapping:
+                return mapping[node]
+            if node in ("0", "gnd"):
+                return "0"
+            return ".".join(path_names + [node]) if path_names else node
+
+        for line in elements:
+            name = line.split()[0]
+            letter = name[0]
+            if letter == "x":
+                words = line.split("=", 1)[0].split()
+                if "=" in line:
+                    words = words[:-1]
+                if len(words) < 3:
+                    raise ValueError(f"{path}: subcircuit call without nodes: {line}")
+                nodes, model = [full(node) for node in words[1:-1]], words[-1]
+                if model in subcircuits:
+                    ports, inner = subcircuits[model]
+                    if len(ports) != len(nodes):
+                        raise ValueError(f"{path}: {name} gives {len(nodes)} nodes to {model}, which has {len(ports)}")
+                    expand(inner, path_names + [name], dict(zip(ports, nodes)))
+                else:
+                    add(".".join(path_names + [name]), nodes)
+            elif letter in ELEMENT_NODES:
+                count = ELEMENT_NODES[letter]
+                words = line.split()
+                if count and len(words) < count + 1:
+                    raise ValueError(f"{path}: too few nodes in {line}")
+                if letter in NOISY:
+                    add(".".join(path_names) if path_names else name, [full(node) for node in words[1:count + 1]])
+            else:
+                raise ValueError(f"{path}: unknown element {line}")
+
+    expand(top, [], {})
+    if not nets:
+        raise ValueError(f"{path}: no elements")
+    return nets
+
+
+def generator_nets(nets, name):
+    """Nets of a noise generator, which may lie inside a kit device (a sized resistor wraps the generic one)."""
+    parts = name.split(".")
+    for end in range(len(parts), 0, -1):
+        if ".".join(parts[:end]) in nets:
+            return nets[".".join(parts[:end])]
+    raise ValueError(f"noise generator {name} is not in the netlist")
 
 
 def square_wave_weight(harmonic):

@@ -1,4 +1,6 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -473,3 +475,100 @@ def test_settled_time_refuses_garbled_input(damage):
     with pytest.raises(ValueError):
         measure.settled_time(t, x, ENABLE, done, 100e-9, tolerance, PERIOD)
 
+
+# NOISE SORTING BY NETS
+CASES = Path(__file__).parent / "cases"
+
+# Each generator of the schematic case and its renumbered twin in the extracted case
+EXTRACTED = {
+    "xdut.xcore.xgm.xm1": "xdut.xcore.x3", "xdut.xcore.xgm.xm2": "xdut.xcore.x11",
+    "xdut.xcore.xgm.xm3": "xdut.xcore.x14", "xdut.xcore.xgm.xm4": "xdut.xcore.x2",
+    "xdut.xcore.xgm.xr1": "xdut.xcore.x8", "xdut.xcore.xgm.xm5": "xdut.xcore.x5",
+    "xdut.xcore.xgm.xr2": "xdut.xcore.x13", "xdut.xcore.xgm.xm6": "xdut.xcore.x16",
+    "xdut.xcore.xgm.xr3": "xdut.xcore.x18", "xdut.xcore.xgm.xr4": "xdut.xcore.x7",
+    "xdut.xcore.xquad.xm1": "xdut.xcore.x15", "xdut.xcore.xquad.xm2": "xdut.xcore.x12",
+    "xdut.xcore.xquad.xm3": "xdut.xcore.x6", "xdut.xcore.xquad.xm4": "xdut.xcore.x0",
+    "xdut.xcore.xload.xr1": "xdut.xcore.x10", "xdut.xcore.xload.xr2": "xdut.xcore.x19",
+    "xdut.xcore.xload.xm1": "xdut.xcore.x4", "xdut.xcore.xload.xm2": "xdut.xcore.x9",
+    "xdut.xcore.xload.xr3": "xdut.xcore.x17", "xdut.xcore.xload.xr4": "xdut.xcore.x1",
+}
+OUTSIDE_CORE = ("rrfp", "rrfn", "rlop", "rlon", "rif", "xmref", "xdut.xlobuf.xm1", "xdut.xlobuf.xm3",
+                "xdut.xlobuf.xr1", "xdut.xcmfb.xm2", "xdut.xcmfb.xm16", "xdut.xdac.xmp5a", "xdut.xdac.xmsp5",
+                "xdut.xdac.xmu5", "xdut.xcmp.xmpa", "xdut.xcmp.xrpa")
+EXPECTED_GROUPS = {
+    "rrfp": "source", "xdut.xcore.xgm.xm2": "gm_pair", "xdut.xcore.xgm.xm3": "sinks",
+    "xdut.xcore.xgm.xr1": "degeneration", "xdut.xcore.xgm.xr4": "gate_bias", "xdut.xcore.xgm.xm6": "replica",
+    "xdut.xcore.xload.xm2": "pmos_loads", "xdut.xcore.xload.xr1": "load_resistors",
+    "xdut.xcore.xload.xr4": "cm_sense", "xdut.xcore.xquad.xm3": "switches", "rlop": "lo_buffer",
+    "xdut.xlobuf.xr1": "lo_buffer", "xdut.xcmfb.xm16": "cmfb", "xdut.xdac.xmp5a": "dac",
+    "xdut.xdac.xmsp5": "dac", "rif": "bench_load", "xmref": "other", "xdut.xcmp.xmpa": "other",
+}
+
+
+def noise_post():
+    spec = importlib.util.spec_from_file_location("noise_post", Path(__file__).parents[1] / "benches" / "noise_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_device_nets_of_the_schematic_case():
+    nets = measure.device_nets(CASES / "noise_schematic.sp")
+    assert nets["rrfp"] == {"rfsp", "rfbp"}
+    assert nets["xdut.xcore.xgm.xm1"] == {"xdut_xcore_dp", "rfp", "xdut_xcore_xgm_source_p", "0"}
+    assert nets["xdut.xcore.xquad.xm4"] == {"ifn", "xdut_lobp", "xdut_xcore_dn", "0"}
+    assert not {"xdut", "xdut.xcore", "xdut.xcore.xgm", "crfp", "vdd"} & set(nets)
+    assert measure.generator_nets(nets, "xdut.xcore.xload.xr2.x0") == {"ifn", "vdd", "0"}
+    with pytest.raises(ValueError, match="not in the netlist"):
+        measure.generator_nets(nets, "xdut.xcore.xgm.xm9")
+    assert set(EXTRACTED) | set(OUTSIDE_CORE) <= set(nets)
+
+
+def test_noise_sorting_survives_extraction():
+    post = noise_post()
+    schematic = measure.device_nets(CASES / "noise_schematic.sp")
+    extracted = measure.device_nets(CASES / "noise_extracted.sp")
+    twin = dict(EXTRACTED, **{name: name for name in OUTSIDE_CORE})
+    for name, other in twin.items():
+        assert post.group_of(schematic[name]) == post.group_of(extracted[other]), name
+        assert post.pre_switch(schematic[name]) == post.pre_switch(extracted[other]), name
+    for name, group in EXPECTED_GROUPS.items():
+        assert post.group_of(schematic[name]) == group, name
+    assert {name for name in twin if post.pre_switch(schematic[name])} == {
+        "rrfp", "rrfn", *(name for name in EXTRACTED if ".xgm." in name)}
+
+    shares = dict(zip(twin, np.random.default_rng(9).dirichlet(np.ones(len(twin)))))
+    by_schematic = post.grouped_shares(shares, schematic)
+    by_extraction = post.grouped_shares({twin[name]: share for name, share in shares.items()}, extracted)
+    assert by_extraction == pytest.approx(by_schematic, abs=1e-12)
+    assert sum(by_schematic.values()) == pytest.approx(1.0)
+
+
+def test_noise_sorting_refuses_an_unknown_generator():
+    post = noise_post()
+    nets = measure.device_nets(CASES / "noise_extracted.sp")
+    with pytest.raises(ValueError, match="not in the netlist"):
+        post.grouped_shares({"xdut.xcore.xgm.xm1": 1.0}, nets)
+
+
+@pytest.mark.parametrize("text", ["* title\nx1 a b sub\n.subckt sub p\nr1 p 0 1\n.ends\n",
+                                  "* title\n.subckt sub p\nr1 p 0 1\n",
+                                  "* title\nr1 a\n",
+                                  "* title\nz1 a b 1\n",
+                                  "* title\n.include missing.sp\n"])
+def test_device_nets_refuses_garbled_netlist(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    with pytest.raises((ValueError, OSError)):
+        measure.device_nets(path)
+
+
+def test_device_nets_reads_includes_and_skips_the_kit(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "models.spice").write_text("* kit\n.subckt sky130_fd_pr__nfet_01v8 d g s b\nm0 d g s b nmos\n.ends\n")
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt cell a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8\n+ w=1 l=1\n.ends\n")
+    (tmp_path / "deck.sp").write_text(f"* deck\n.include {kit}/models.spice\n.include cells.spice\n"
+                                      "x1 in out cell $ a comment\nr2 out 0 1k ; another\n")
+    nets = measure.device_nets(tmp_path / "deck.sp", kit)
+    assert nets == {"x1.xm1": {"in", "out", "0"}, "r2": {"out", "0"}}
