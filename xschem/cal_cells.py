@@ -98,8 +98,8 @@ def comparator(path):
 
     # OUTPUT LATCH
     # Each StrongARM output sees one inverter, so both carry the same load whatever the last decision.
-    sch.inverter("A", 2200, -1000, "la", "sa", note="equal loads on la and lb")
-    sch.inverter("B", 2500, -1000, "lb", "sb")
+    sch.inverter("LA", 2200, -1000, "la", "sa", note="equal loads on la and lb")
+    sch.inverter("LB", 2500, -1000, "lb", "sb")
     sch.mos("pfet", "MQP1", 2900, -1000, "q_p1", "cmpenb", "VDD", "VDD", 0.84, 0.15,
             note="q = NOR(sb, qb, cmpenb), held low while CMPEN is low")
     sch.mos("pfet", "MQP2", 2900, -900, "q_p2", "qb", "q_p1", "VDD", 0.84, 0.15)
