@@ -8,13 +8,13 @@ BENCHES := conversion noise offset wake powerdown cmfb twotone
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl typ corners iip3 twotone test setup clean
+.PHONY: all netlists rtl typ corners iip3 twotone layout test setup clean
 
 # Python of the project, with the pinned packages
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: netlists rtl
+all: netlists rtl build/layout/core.gds build/netlists/core.spice
 
 setup: $(VENV)/.done
 
@@ -78,6 +78,21 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# DRAWN CORE
+# The LVS schematic of the core is its three leaf netlists under the hand-written core.
+build/netlists/core.spice: build/netlists/gm.spice build/netlists/quad.spice build/netlists/ifload.spice spice/core.spice
+	cat $^ >$@
+
+# A Tcl error stops Magic before it writes, so the old GDS is removed first.
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< >$(@D)/core.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@ (see $(@D)/core.log)"; exit 1; }
+
+layout: netlists build/layout/core.gds build/netlists/core.spice
+	signoff run signoff/core.toml
 
 # LOGIC
 # d_cosim loads the Icarus image of the wrapper, built from source

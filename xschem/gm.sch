@@ -9,6 +9,7 @@ T {R_deg ~2/gm, so gm Rs ~1 per side for IIP3} 220 90 0 0 0.2 0.2 {}
 T {1.5 mA sink, 75 x the NB reference} 40 240 0 0 0.2 0.2 {}
 T {replica at 1/4 of the pair, so its 0.38 mA slews the two DC blocks at wake} 840 -60 0 0 0.2 0.2 {}
 T {0.3 V for the sink drain at 0.38 mA} 820 240 0 0 0.2 0.2 {}
+T {5.52 um cannot be drawn: 5.73 um, L 12.97 keeps 807 ohm} 820 270 0 0 0.2 0.2 {}
 T {0.38 mA from PB, off in power-down} 840 -260 0 0 0.2 0.2 {}
 T {R_B 2 kohm, 40 ns with the 20 pF DC block} 1120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -31,7 +32,7 @@ C {lab_pin.sym} 420 170 0 1 {name=l13 lab=source_n}
 C {lab_pin.sym} 380 200 0 0 {name=l14 lab=NB}
 C {lab_pin.sym} 420 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R1 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 200 100 0 0 {name=R1 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 70 0 1 {name=l17 lab=source_p}
 C {lab_pin.sym} 200 130 0 1 {name=l18 lab=source_n}
 C {lab_pin.sym} 180 100 0 0 {name=l19 lab=VSS}
@@ -40,7 +41,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l20 lab=gate_bias}
 C {lab_pin.sym} 780 0 0 0 {name=l21 lab=gate_bias}
 C {lab_pin.sym} 820 30 0 1 {name=l22 lab=replica_source}
 C {lab_pin.sym} 820 0 0 1 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R2 W=5.52 L=12.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 800 200 0 0 {name=R2 L=12.97 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 170 0 1 {name=l24 lab=replica_source}
 C {lab_pin.sym} 800 230 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 780 200 0 0 {name=l26 lab=VSS}
@@ -49,11 +50,11 @@ C {lab_pin.sym} 820 -230 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l28 lab=PB}
 C {lab_pin.sym} 820 -170 0 1 {name=l29 lab=gate_bias}
 C {lab_pin.sym} 820 -200 0 1 {name=l30 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R3 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1100 0 0 0 {name=R3 L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l31 lab=gate_bias}
 C {lab_pin.sym} 1100 30 0 1 {name=l32 lab=RFP}
 C {lab_pin.sym} 1080 0 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=R4 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1300 0 0 0 {name=R4 L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l34 lab=gate_bias}
 C {lab_pin.sym} 1300 30 0 1 {name=l35 lab=RFN}
 C {lab_pin.sym} 1280 0 0 0 {name=l36 lab=VSS}

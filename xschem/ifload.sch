@@ -8,11 +8,12 @@ T {R_L ~1.4 kohm, about a quarter of the current; gain held near 13.5 dB so the 
 T {~1.1 mA source; W = 640 keeps V_SD 0.1 V over Vdsat with 0.15 V of IF swing} 320 -60 0 0 0.2 0.2 {}
 T {60 kohm CM sense, light against R_L} 620 -60 0 0 0.2 0.2 {}
 T {2.5 pF per side, IF pole ~25 MHz with the wiring and load} 920 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2.85 L=11.4 model=res_high_po spiceprefix=X mult=1}
+T {two 24.69 um units per side, the area and rim of one 35 um plate; a unit is at most 30 um} 920 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 0 0 0 {name=R1 L=11.4 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=IFP}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R2 W=2.85 L=11.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 150 0 0 0 {name=R2 L=11.4 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -30 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 150 30 0 1 {name=l5 lab=IFN}
 C {lab_pin.sym} 130 0 0 0 {name=l6 lab=VSS}
@@ -26,20 +27,26 @@ C {lab_pin.sym} 470 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 430 0 0 0 {name=l12 lab=PG}
 C {lab_pin.sym} 470 30 0 1 {name=l13 lab=IFN}
 C {lab_pin.sym} 470 0 0 1 {name=l14 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R3 W=0.35 L=63.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R3 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l15 lab=IFP}
 C {lab_pin.sym} 600 30 0 1 {name=l16 lab=CMS}
 C {lab_pin.sym} 580 0 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 750 0 0 0 {name=R4 W=0.35 L=63.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 750 0 0 0 {name=R4 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 750 -30 0 1 {name=l18 lab=IFN}
 C {lab_pin.sym} 750 30 0 1 {name=l19 lab=CMS}
 C {lab_pin.sym} 730 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=24.69 L=24.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l21 lab=IFP}
 C {lab_pin.sym} 900 30 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 0 0 0 {name=C2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 -30 0 1 {name=l23 lab=IFN}
-C {lab_pin.sym} 1050 30 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C3 model=cap_mim_m3_1 W=24.69 L=24.69 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 1 {name=l25 lab=IFP}
+C {lab_pin.sym} 1000 30 0 1 {name=l26 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C2 model=cap_mim_m3_1 W=24.69 L=24.69 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 1 {name=l23 lab=IFN}
+C {lab_pin.sym} 1100 30 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C4 model=cap_mim_m3_1 W=24.69 L=24.69 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l27 lab=IFN}
+C {lab_pin.sym} 1200 30 0 1 {name=l28 lab=VSS}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=IFP}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=IFN}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=PG}

@@ -1,0 +1,491 @@
+# DRAWING HELPERS
+# Lengths are in um. Every kit device is centred on the point given; the nets are drawn as
+# rectangles. Stripe k of a transistor is its k-th source/drain contact from the left, finger j
+# its j-th gate; at L = 0.15 the kit contacts even gates below the channel and odd gates above.
+
+snap internal
+drc off
+cellname rename (UNNAMED) core
+
+proc rect {layer x1 y1 x2 y2} {
+  box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+  paint $layer
+}
+
+proc place {name device x y args} {
+  set turn 0
+  set flip 0
+  if {[dict exists $args turn]} {set turn [dict get $args turn]; dict unset args turn}
+  if {[dict exists $args flip]} {set flip [dict get $args flip]; dict unset args flip}
+  box 0 0 0 0
+  magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+  select cell $name
+  if {$turn} {clockwise $turn}
+  if {$flip} {sideways}
+  lassign [box values] x1 y1 x2 y2
+  set width [magic::i2u [expr {$x2 - $x1}]]
+  set height [magic::i2u [expr {$y2 - $y1}]]
+  move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
+  select clear
+}
+
+proc half {a b} {expr {($a + $b) / 2.0}}
+
+# cuts with landing pads on both metals; span stretches them into a column
+proc via1 {x y {span 0}} {
+  set h [expr {$span / 2.0}]
+  rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16 - $h}] [expr {$x + 0.16}] [expr {$y + 0.16 + $h}]
+  rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16 - $h}] [expr {$x + 0.16}] [expr {$y + 0.16 + $h}]
+  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13 - $h}] [expr {$x + 0.13}] [expr {$y + 0.13 + $h}]
+}
+
+proc via2 {x y {span 0}} {
+  set h [expr {$span / 2.0}]
+  rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19 - $h}] [expr {$x + 0.19}] [expr {$y + 0.19 + $h}]
+  rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19 - $h}] [expr {$x + 0.19}] [expr {$y + 0.19 + $h}]
+  rect via2 [expr {$x - 0.14}] [expr {$y - 0.14 - $h}] [expr {$x + 0.14}] [expr {$y + 0.14 + $h}]
+}
+
+proc via3 {x y {span 0}} {
+  set h [expr {$span / 2.0}]
+  rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2 - $h}] [expr {$x + 0.2}] [expr {$y + 0.2 + $h}]
+  rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2 - $h}] [expr {$x + 0.2}] [expr {$y + 0.2 + $h}]
+  rect via3 [expr {$x - 0.16}] [expr {$y - 0.16 - $h}] [expr {$x + 0.16}] [expr {$y + 0.16 + $h}]
+}
+
+proc via12 {x y {span 0}} {via1 $x $y $span; via2 $x $y $span}
+
+# cut arrays over an area, for device terminals
+proc via1_area {x1 y1 x2 y2} {
+  rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+  rect metal2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+  rect via1 $x1 $y1 $x2 $y2
+}
+
+proc via2_area {x1 y1 x2 y2} {
+  rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+  rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+  rect via2 $x1 $y1 $x2 $y2
+}
+proc via123 {x y} {
+  via1 $x $y; via2 $x $y; via3 $x $y
+  rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# source/drain stripe x, gate finger x
+proc pitch {l} {expr {$l < 0.5 ? 0.48 : 1.29}}
+proc sx {cx nf l k} {expr {$cx + ($k - $nf / 2.0) * [pitch $l]}}
+proc fx {cx nf l j} {expr {$cx + ($j + 0.5 - $nf / 2.0) * [pitch $l]}}
+
+# via column on a stripe between y1 and y2
+proc tap {x y1 y2} {via1 $x [half $y1 $y2] [expr {$y2 - $y1 - 0.32}]}
+
+# gate pad and guard ring offsets beyond the channel edge
+proc pad_offset {type} {expr {$type eq "pfet" ? 0.32 : 0.275}}
+proc ring_offset {type} {expr {$type eq "pfet" ? 0.83 : 0.785}}
+
+# met1 bar over the gate pads of fingers j1..j2 on one side (1 above, -1 below)
+proc gate_bar {type cx cy w nf l side j1 j2} {
+  set y [expr {$cy + $side * ($w / 2.0 + [pad_offset $type])}]
+  set reach [expr {$l < 0.5 ? 0.145 : 0.48}]
+  rect metal1 [expr {[fx $cx $nf $l $j1] - $reach}] [expr {$y - 0.115}] [expr {[fx $cx $nf $l $j2] + $reach}] [expr {$y + 0.115}]
+  return $y
+}
+
+# short L: the gate pad is stretched away from the channel until a via fits
+proc gate_via {type cx cy w nf l j} {
+  set side [expr {$j % 2 ? 1 : -1}]
+  set x [fx $cx $nf $l $j]
+  set edge [expr {$cy + $side * ($w / 2.0 + 0.16)}]
+  set y [expr {$edge + $side * 0.16}]
+  rect metal1 [expr {$x - 0.145}] $edge [expr {$x + 0.145}] [expr {$edge + $side * 0.32}]
+  via1 $x $y
+  return $y
+}
+
+# a dummy gate tied to the guard ring through local interconnect, both ends where both are contacted
+proc dummy_gate {type cx cy w nf l j} {
+  set x [fx $cx $nf $l $j]
+  set inner [expr {$w / 2.0 + [pad_offset $type] + 0.085}]
+  set outer [expr {$w / 2.0 + [ring_offset $type]}]
+  if {$l < 0.5} {
+    set sides [expr {$j % 2 ? 1 : -1}]
+    set reach 0.165
+  } else {
+    set sides {1 -1}
+    set reach 0.5
+  }
+  foreach side $sides {
+    rect locali [expr {$x - $reach}] [expr {$cy + $side * $inner}] [expr {$x + $reach}] [expr {$cy + $side * $outer}]
+    if {$l < 0.5} {
+      set edge [expr {$cy + $side * ($w / 2.0 + 0.16)}]
+      rect metal1 [expr {$x - 0.145}] $edge [expr {$x + 0.145}] [expr {$edge + $side * 0.32}]
+    }
+  }
+}
+
+# outermost stripe to the guard ring beside it
+proc dummy_stripe {cx cy nf l k} {
+  set x [sx $cx $nf $l $k]
+  set ring [expr {$k == 0 ? $x - 0.57 : $x + 0.57}]
+  rect locali $x [expr {$cy - 1}] $ring [expr {$cy + 1}]
+}
+
+# mcon row on a horizontal guard ring edge, with its met1 strap
+proc ring_strap {x1 x2 y} {
+  rect viali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+  rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
+}
+
+proc pin {name layer x y} {
+  box ${x}um ${y}um ${x}um ${y}um
+  label $name c $layer
+  port make
+}
+
+# VSS RAIL
+rect metal1 -78 -1.5 47 0
+rect metal2 -78 -3 47 0
+rect metal3 -78 -3 47 0
+rect via1 -77.8 -1.3 46.8 -0.2
+rect via2 -77.8 -2.8 46.8 -0.2
+
+# GM SINKS
+# Two rows of 30 fingers, M3 (A, source_p) and M4 (B, source_n) drains interleaved so that both
+# have their centroid in the middle, sources on VSS between them, and a dummy gate at each end.
+set sink_nf 32
+set sink_rows {11.5 33.07}
+set sink_orders {ABBAABBABBAABBA BAABBAABAABBAAB}
+foreach cy $sink_rows order $sink_orders name {sink_lower sink_upper} {
+  place $name nfet_01v8 0 $cy w 20 l 1 nf $sink_nf
+  for {set k 1} {$k < $sink_nf} {incr k} {
+    set x [sx 0 $sink_nf 1 $k]
+    if {$k % 2} {
+      tap $x [expr {$cy - 2}] [expr {$cy + 2}]
+    } elseif {[string index $order [expr {($k - 2) / 2}]] eq "A"} {
+      tap $x [expr {$cy + 4.5}] [expr {$cy + 8.5}]
+    } else {
+      tap $x [expr {$cy - 8.5}] [expr {$cy - 4.5}]
+    }
+  }
+  rect metal2 -43.6 [expr {$cy + 4.5}] 19.51 [expr {$cy + 8.5}]
+  rect metal2 -19.51 [expr {$cy - 8.5}] 43.6 [expr {$cy - 4.5}]
+  rect metal2 -45.5 [expr {$cy - 2}] 45.5 [expr {$cy + 2}]
+  via2 -43.6 [expr {$cy + 6.5}] 3.4
+  via2 43.6 [expr {$cy - 6.5}] 3.4
+  via2 -45.5 $cy 3.4
+  via2 45.5 $cy 3.4
+  foreach k [list 0 $sink_nf] {dummy_stripe 0 $cy $sink_nf 1 $k}
+  foreach j [list 0 [expr {$sink_nf - 1}]] {dummy_gate nfet 0 $cy 20 $sink_nf 1 $j}
+  foreach side {1 -1} {
+    set y [gate_bar nfet 0 $cy 20 $sink_nf 1 $side 1 [expr {$sink_nf - 2}]]
+    set x [fx 0 $sink_nf 1 1]
+    via1 $x $y
+    rect metal2 -42 [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+    via2 -42 $y
+  }
+}
+rect metal3 -42.2 1.2 -41.8 43.4
+rect metal3 -44 14 -43.2 59
+rect metal3 43.2 2.8 44 59
+rect metal3 -46.5 -3 -44.5 104
+rect metal3 44.5 -3 46.5 100
+
+# ring straps: the bottom edge joins the rail, the others reach the VSS columns
+ring_strap -21.2 21.2 0.715
+rect metal1 -21.26 0 21.26 0.715
+foreach y {22.285 43.855} {
+  ring_strap -21.2 21.2 $y
+  rect metal1 -45.66 [expr {$y - 0.115}] 45.66 [expr {$y + 0.115}]
+  via12 -45.5 $y
+  via12 45.5 $y
+}
+
+# DEGENERATION
+# R1 lies across, so source_p and source_n leave it on opposite sides.
+place r_degeneration res_high_po_5p73 0 48.5 l 1 turn 90
+via1_area -2.4 46.0 -0.65 51.0
+via1_area 0.65 46.0 2.4 51.0
+rect metal2 -43.6 47.5 -0.65 49.5
+rect metal2 0.65 47.5 43.6 49.5
+via2 -43.6 48.5 1.6
+via2 43.6 48.5 1.6
+rect locali -1 43.85 1 45.07
+
+# GM PAIR
+# Units of two fingers, M1 (A) and M2 (B) in ABBAABBA between dummy units. Each unit's two gate
+# contacts meet on a met3 riser that lands on its input line on met4.
+set pair_y 60.0
+set pair_units DABBAABBAD
+for {set unit 0} {$unit < 10} {incr unit} {
+  set cx [expr {($unit - 4.5) * 2.1}]
+  set type [string index $pair_units $unit]
+  place pair_$unit nfet_01v8 $cx $pair_y w 12 l 0.15 nf 2
+  if {$type eq "D"} {
+    rect locali [expr {$cx - 0.565}] [expr {$pair_y - 0.4}] [expr {$cx + 0.565}] [expr {$pair_y + 0.4}]
+    dummy_stripe $cx $pair_y 2 0.15 [expr {$unit ? 2 : 0}]
+    foreach j {0 1} {dummy_gate nfet $cx $pair_y 12 2 0.15 $j}
+    continue
+  }
+  if {$type eq "A"} {
+    set drain {63.6 65.4}
+    set source {57.0 58.8}
+    set line 68.0
+  } else {
+    set drain {61.2 63.0}
+    set source {54.6 56.4}
+    set line 69.3
+  }
+  foreach k {0 2} {tap [sx $cx 2 0.15 $k] {*}$drain}
+  tap $cx {*}$source
+  foreach j {0 1} {
+    via2 $cx [gate_via nfet $cx $pair_y 12 2 0.15 $j]
+  }
+  rect metal3 [expr {$cx - 0.2}] 53.68 [expr {$cx + 0.2}] $line
+  via3 $cx $line
+}
+rect metal2 -11.0 63.6 7.99 65.4
+rect metal2 -7.99 61.2 11.0 63.0
+rect metal2 -43.6 57.0 7.99 58.8
+rect metal2 -7.99 54.6 43.6 56.4
+via2 -43.6 57.9 1.4
+via2 43.6 55.5 1.4
+rect metal4 -56.145 67.6 7.55 68.4
+rect metal4 -54.255 68.9 5.45 69.7
+ring_strap -10.5 10.5 53.215
+rect metal1 -45.66 53.1 45.66 53.33
+via12 -45.5 53.215
+via12 45.5 53.215
+
+# QUAD
+# One diffusion of 24 fingers, the right half mirroring the left, so every switch has its
+# centroid in the middle. Gates contacted below the channel are LOBP on the left and LOBN on the
+# right, those above the reverse.
+set quad_y 77.0
+place quad nfet_01v8 0 $quad_y w 10 l 0.15 nf 24
+array set quad_track {IFP {79.6 81.4} IFN {77.4 79.2} DP {74.8 76.6} DN {72.6 74.4}}
+set quad_nets {IFP DP IFN DN}
+for {set k 0} {$k <= 24} {incr k} {
+  set net [lindex $quad_nets [expr {min($k, 24 - $k) % 4}]]
+  tap [sx 0 24 0.15 $k] {*}$quad_track($net)
+}
+rect metal2 -12.5 79.6 5.92 81.4
+rect metal2 -5.92 77.4 12.5 79.2
+rect metal2 -11.0 74.8 5.92 76.6
+rect metal2 -5.92 72.6 11.0 74.4
+via2 -12.5 80.5 1.4
+via2 12.5 78.3 1.4
+via2 -11.0 75.7 1.4
+via2 11.0 73.5 1.4
+via2 -11.0 64.5 1.4
+via2 11.0 62.1 1.4
+rect metal3 -11.2 63.6 -10.8 76.6
+rect metal3 10.8 61.2 11.2 74.4
+
+gate_bar nfet 0 $quad_y 10 24 0.15 -1 0 10
+gate_bar nfet 0 $quad_y 10 24 0.15 -1 12 22
+gate_bar nfet 0 $quad_y 10 24 0.15 1 1 11
+gate_bar nfet 0 $quad_y 10 24 0.15 1 13 23
+foreach {j x} {0 -9.5 22 9.5} {
+  set y [gate_via nfet 0 $quad_y 10 24 0.15 $j]
+  rect metal2 [fx 0 24 0.15 $j] [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+  via2 $x $y
+}
+foreach {j line} {1 85.2 11 85.2 13 84.2 23 84.2} {
+  set x [fx 0 24 0.15 $j]
+  set y [gate_via nfet 0 $quad_y 10 24 0.15 $j]
+  rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $line
+  via2 $x $line
+}
+rect metal3 -9.7 71.5 -9.3 84.4
+rect metal3 -9.7 84.0 5.71 84.4
+rect metal3 9.3 71.5 9.7 85.4
+rect metal3 -5.23 85.0 9.7 85.4
+
+foreach {name cx k} {quad_dummy_left -7.38 0 quad_dummy_right 7.38 2} {
+  place $name nfet_01v8 $cx $quad_y w 10 l 0.15 nf 2
+  rect locali [expr {$cx - 0.565}] [expr {$quad_y - 0.4}] [expr {$cx + 0.565}] [expr {$quad_y + 0.4}]
+  dummy_stripe $cx $quad_y 2 0.15 $k
+  foreach j {0 1} {dummy_gate nfet $cx $quad_y 10 2 0.15 $j}
+  # substrate tie down to the pair's guard ring
+  rect locali [expr {$cx - 0.5}] 66.75 [expr {$cx + 0.5}] 71.25
+}
+
+# IF LOAD RESISTORS
+# R_L of each side below its half of the PMOS row, the IF end down, the VDD end up.
+foreach {name cx} {r_load_p -6.0 r_load_n 6.0} {
+  place $name res_high_po_2p85 $cx 94.5 l 11.4
+  via1_area [expr {$cx - 1.2}] 87.1 [expr {$cx + 1.2}] 88.7
+  via1_area [expr {$cx - 1.2}] 100.3 [expr {$cx + 1.2}] 101.9
+  via2_area [expr {$cx - 1.2}] 100.3 [expr {$cx + 1.2}] 101.9
+  rect metal3 [expr {$cx - 1.0}] 100.3 [expr {$cx + 1.0}] 123.5
+  via2 $cx 121.25 3.6
+  rect locali [expr {$cx - 1.5}] 82.75 [expr {$cx - 0.5}] 86.25
+}
+rect metal2 -12.5 87.5 -4.77 88.4
+rect metal2 4.77 87.5 12.5 88.4
+via2 -12.5 87.95 0.5
+via2 12.5 87.95 0.5
+rect metal3 -12.7 79.6 -12.3 117.5
+rect metal3 12.3 77.4 12.7 113.5
+
+# PMOS SOURCES
+# M1 (A, IFP) and M2 (B, IFN) drains in ABBA order across one row, VDD sources between them.
+set pmos_y 115.0
+set pmos_nf 66
+place load_pmos pfet_01v8 0 $pmos_y w 20 l 1 nf $pmos_nf
+set pmos_order [string repeat ABBA 8]
+for {set k 1} {$k < $pmos_nf} {incr k} {
+  set x [sx 0 $pmos_nf 1 $k]
+  if {$k % 2} {
+    tap $x 119.0 123.5
+  } elseif {[string index $pmos_order [expr {($k - 2) / 2}]] eq "A"} {
+    tap $x 114.5 117.5
+  } else {
+    tap $x 110.5 113.5
+  }
+}
+rect metal2 -41.44 119.0 41.44 123.5
+rect metal2 -44.7 114.5 40.16 117.5
+rect metal2 -40.16 110.5 44.7 113.5
+via2 -12.5 116.0 2.2
+via2 12.5 112.0 2.2
+foreach k [list 0 $pmos_nf] {dummy_stripe 0 $pmos_y $pmos_nf 1 $k}
+foreach j [list 0 [expr {$pmos_nf - 1}]] {dummy_gate pfet 0 $pmos_y 20 $pmos_nf 1 $j}
+foreach side {1 -1} {
+  set y [gate_bar pfet 0 $pmos_y 20 $pmos_nf 1 $side 1 [expr {$pmos_nf - 2}]]
+  set x [fx 0 $pmos_nf 1 [expr {$pmos_nf - 2}]]
+  via1 $x $y
+  rect metal2 $x [expr {$y - 0.16}] 43.7 [expr {$y + 0.16}]
+  via2 43.7 $y
+}
+rect metal3 43.5 104.5 43.9 125.5
+foreach x {-35 -20 20 35} {
+  via2 $x 121.25 3.6
+  rect metal3 [expr {$x - 0.5}] 119.0 [expr {$x + 0.5}] 128.3
+}
+
+# VDD RAIL
+# The guard ring's strap joins the rail; met1 and met2 run on over the caps to the replica.
+ring_strap -43.1 43.1 125.83
+rect metal1 -77.8 125.715 43.3 128.3
+rect metal2 -77.8 126.0 43.3 128.3
+rect metal3 -43.3 126.0 43.3 128.3
+rect via1 -77.6 126.2 43.1 128.1
+rect via2 -43.1 126.2 43.1 128.1
+
+# IF CAPACITORS
+# Two units per side, the bottom plates on the VSS columns and their met4 bottom-plate
+# strips on the outer edge, the top plates joined by an IF spine on met4.
+foreach {side cx flip spine} {p -59.5 1 -44.7 n 59.5 0 44.7} {
+  place c_if_${side}_lower cap_mim_m3_1 $cx 91.0 w 24.69 l 24.69 flip $flip
+  place c_if_${side}_upper cap_mim_m3_1 $cx 117.0 w 24.69 l 24.69 flip $flip
+  rect metal3 [expr {$cx - 13.275}] 103.5 [expr {$cx + 13.275}] 104.5
+  rect metal4 [expr {$spine - 0.4}] 89.0 [expr {$spine + 0.4}] 133.8
+  foreach y {91.0 117.0} {
+    rect metal4 [expr {$spine < 0 ? -47.5 : 47.5}] [expr {$y - 2}] $spine [expr {$y + 2}]
+  }
+}
+via2 -44.7 116.0 2.2
+via3 -44.7 116.0 2.2
+via2 44.7 112.0 2.2
+via3 44.7 112.0 2.2
+
+# COMMON-MODE SENSE
+# R3 (IFP to CMS) and R4 (CMS to IFN) in the middle of one array of four, dummies outside.
+place r_sense res_high_po_0p35 0 133.0 l 63.5 nx 4 turn 90
+via1 -33.4 133.415
+via1 -32.0 132.585
+via1 32.0 133.415
+via1 33.4 132.585
+rect metal2 -44.7 133.255 -33.4 133.575
+rect metal2 33.4 132.425 44.7 132.745
+foreach {x y} {-44.7 133.415 44.7 132.585} {
+  via2 $x $y
+  via3 $x $y
+  rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+rect metal2 -32.16 132.585 -31.84 136.66
+rect metal2 -32.16 136.2 32.16 136.66
+rect metal2 31.84 133.415 32.16 136.66
+foreach y {131.755 134.245} {
+  rect locali -34.4 [expr {$y - 0.175}] -33.78 [expr {$y + 0.175}]
+  rect locali 33.78 [expr {$y - 0.175}] 34.4 [expr {$y + 0.175}]
+}
+ring_strap -29.0 29.0 131.015
+via12 -29.0 131.015
+rect metal3 -47.0 130.8 -29.0 131.23
+rect metal3 -47.0 129.3 -46.3 131.23
+
+# REPLICA AND GATE BIAS
+# M6 feeds the replica M5 over R2; the gm gates hang from its drain through R3 and R4 (gm.sch).
+place m_replica_source pfet_01v8 -68.0 31.0 w 47 l 1 nf 8
+for {set k 0} {$k <= 8} {incr k} {
+  set x [sx -68.0 8 1 $k]
+  if {$k % 2} {tap $x 41.0 51.0} else {tap $x 11.0 21.0}
+}
+rect metal2 -77.8 41.0 -63.81 51.0
+rect metal2 -73.32 11.0 -59.5 21.0
+rect metal2 -77.8 41.0 -76.8 128.3
+foreach side {1 -1} {
+  set y [gate_bar pfet -68.0 31.0 47 8 1 $side 0 7]
+  set x [fx -68.0 8 1 7]
+  via1 $x $y
+  rect metal2 $x [expr {$y - 0.16}] -60.5 [expr {$y + 0.16}]
+  via2 -60.5 $y
+}
+rect metal3 -60.7 6.9 -60.3 55.1
+ring_strap -73.6 -62.4 55.33
+rect metal1 -77.8 55.215 -73.6 55.445
+via1 -77.3 55.33
+
+place m_replica nfet_01v8 -55.0 48.0 w 12 l 0.15 nf 2
+foreach k {0 2} {tap [sx -55.0 2 0.15 $k] 49.0 52.0}
+tap -55.0 44.0 47.0
+rect metal2 -59.5 49.0 -53.6 52.0
+rect metal2 -55.16 44.0 -52.7 47.0
+set y [gate_via nfet -55.0 48.0 12 2 0.15 0]
+rect metal2 -59.5 [expr {$y - 0.16}] -55.24 [expr {$y + 0.16}]
+via2 -59.5 $y
+set y [gate_via nfet -55.0 48.0 12 2 0.15 1]
+rect metal2 -54.92 52.0 -54.6 $y
+via2 -59.5 16.0 8.0
+via2 -59.5 50.5 2.0
+rect metal3 -59.7 11.8 -59.3 51.7
+
+place r_replica res_high_po_5p73 -55.0 22.0 l 12.97
+via1_area -53.6 28.6 -52.4 30.2
+rect metal2 -53.3 28.6 -52.7 47.0
+via1_area -55.6 13.8 -54.4 15.4
+rect metal2 -55.5 0 -54.5 15.4
+ring_strap -58.3 -51.7 12.87
+rect metal1 -58.3 0 -57.3 12.87
+rect locali -56.0 31.0 -55.6 41.3
+
+place r_gate res_high_po_1p41 -55.0 66.0 l 7.5 nx 2
+foreach x {-55.945 -54.055} {
+  via1 $x 61.3 1.0
+  via123 $x 70.7
+}
+rect metal2 -56.1 60.8 -53.9 61.8
+rect metal2 -54.2 52.0 -53.6 61.8
+rect metal4 -56.145 67.6 -55.745 70.9
+rect metal4 -54.255 68.9 -53.855 70.9
+rect locali -56.0 54.7 -55.6 59.75
+
+# PORTS
+pin VSS metal1 0 -0.75
+pin VDD metal1 0 127.0
+pin NB metal3 -42.0 20.0
+pin PB metal3 -60.5 30.0
+pin PG metal3 43.7 115.0
+pin CMS metal2 0 136.43
+pin LOBP metal3 -7.0 84.2
+pin LOBN metal3 7.0 85.2
+pin RFP metal4 -30.0 68.0
+pin RFN metal4 -30.0 69.3
+pin IFP metal3 -12.5 95.0
+pin IFN metal3 12.5 95.0
+
+gds write build/layout/core.gds
+quit -noprompt
