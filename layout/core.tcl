@@ -1,7 +1,7 @@
 # DRAWING HELPERS
-# Lengths are in um. Every kit device is centred on the point given; the nets are drawn as
-# rectangles. Stripe k of a transistor is its k-th source/drain contact from the left, finger j
-# its j-th gate; at L = 0.15 the kit contacts even gates below the channel and odd gates above.
+# Lengths are in um, and every kit device is centred on the point given. Stripe k of a transistor
+# is its k-th source/drain contact from the left and finger j its j-th gate. At L = 0.15 the kit
+# contacts even gates below the channel and odd gates above it.
 
 snap internal
 drc off
@@ -31,7 +31,7 @@ proc place {name device x y args} {
 
 proc half {a b} {expr {($a + $b) / 2.0}}
 
-# cuts with landing pads on both metals; span stretches them into a column
+# cuts with landing pads on both metals, stretched into a column by span
 proc via1 {x y {span 0}} {
   set h [expr {$span / 2.0}]
   rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16 - $h}] [expr {$x + 0.16}] [expr {$y + 0.16 + $h}]
@@ -67,6 +67,8 @@ proc via2_area {x1 y1 x2 y2} {
   rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
   rect via2 $x1 $y1 $x2 $y2
 }
+
+# a lone stack needs a larger met3 pad for the minimum area
 proc via123 {x y} {
   via1 $x $y; via2 $x $y; via3 $x $y
   rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -191,7 +193,7 @@ rect metal3 43.2 2.8 44 59
 rect metal3 -46.5 -3 -44.5 104
 rect metal3 44.5 -3 46.5 100
 
-# ring straps: the bottom edge joins the rail, the others reach the VSS columns
+# sink guard ring to VSS
 ring_strap -21.2 21.2 0.715
 rect metal1 -21.26 0 21.26 0.715
 foreach y {22.285 43.855} {
@@ -202,7 +204,7 @@ foreach y {22.285 43.855} {
 }
 
 # DEGENERATION
-# R1 lies across, so source_p and source_n leave it on opposite sides.
+# R1 is turned so that source_p and source_n leave it on opposite sides.
 place r_degeneration res_high_po_5p73 0 48.5 l 1 turn 90
 via1_area -2.4 46.0 -0.65 51.0
 via1_area 0.65 46.0 2.4 51.0
@@ -302,6 +304,16 @@ rect metal3 -9.7 84.0 5.71 84.4
 rect metal3 9.3 71.5 9.7 85.4
 rect metal3 -5.23 85.0 9.7 85.4
 
+# LO shield
+# VSS on met3 between the LO and IF risers, closed on met4 above the LO lines.
+foreach x {-11.0 11.0} {
+  rect metal3 [expr {$x - 0.2}] 77.2 [expr {$x + 0.2}] 86.7
+  via3 $x 86.45
+}
+rect metal4 -45.7 86.2 45.7 86.7
+via3 -45.5 86.45
+via3 45.5 86.45
+
 foreach {name cx k} {quad_dummy_left -7.38 0 quad_dummy_right 7.38 2} {
   place $name nfet_01v8 $cx $quad_y w 10 l 0.15 nf 2
   rect locali [expr {$cx - 0.565}] [expr {$quad_y - 0.4}] [expr {$cx + 0.565}] [expr {$quad_y + 0.4}]
@@ -312,18 +324,25 @@ foreach {name cx k} {quad_dummy_left -7.38 0 quad_dummy_right 7.38 2} {
 }
 
 # IF LOAD RESISTORS
-# R_L of each side below its half of the PMOS row, the IF end down, the VDD end up.
-foreach {name cx} {r_load_p -6.0 r_load_n 6.0} {
-  place $name res_high_po_2p85 $cx 94.5 l 11.4
+# R_L of IFP and of IFN side by side in one array between dummies, the IF ends down, the VDD
+# ends up to the PMOS sources' supply track.
+place r_load res_high_po_2p85 0 94.5 l 11.4 nx 4
+foreach cx {-1.665 1.665} {
   via1_area [expr {$cx - 1.2}] 87.1 [expr {$cx + 1.2}] 88.7
   via1_area [expr {$cx - 1.2}] 100.3 [expr {$cx + 1.2}] 101.9
   via2_area [expr {$cx - 1.2}] 100.3 [expr {$cx + 1.2}] 101.9
-  rect metal3 [expr {$cx - 1.0}] 100.3 [expr {$cx + 1.0}] 123.5
   via2 $cx 121.25 3.6
-  rect locali [expr {$cx - 1.5}] 82.75 [expr {$cx - 0.5}] 86.25
 }
-rect metal2 -12.5 87.5 -4.77 88.4
-rect metal2 4.77 87.5 12.5 88.4
+rect metal3 -2.9 100.3 2.9 123.5
+foreach cx {-4.995 4.995} {
+  foreach side {1 -1} {
+    rect locali [expr {$cx - 1.425}] [expr {94.5 + $side * 7.68}] [expr {$cx + 1.425}] [expr {94.5 + $side * 8.345}]
+  }
+}
+rect locali -6.8 82.75 -6.0 86.2
+rect locali 6.0 82.75 6.8 86.2
+rect metal2 -12.5 87.5 -2.895 88.4
+rect metal2 2.895 87.5 12.5 88.4
 via2 -12.5 87.95 0.5
 via2 12.5 87.95 0.5
 rect metal3 -12.7 79.6 -12.3 117.5
@@ -366,7 +385,7 @@ foreach x {-35 -20 20 35} {
 }
 
 # VDD RAIL
-# The guard ring's strap joins the rail; met1 and met2 run on over the caps to the replica.
+# Metal1 and metal2 run on over the caps to the replica's source.
 ring_strap -43.1 43.1 125.83
 rect metal1 -77.8 125.715 43.3 128.3
 rect metal2 -77.8 126.0 43.3 128.3
@@ -375,8 +394,8 @@ rect via1 -77.6 126.2 43.1 128.1
 rect via2 -43.1 126.2 43.1 128.1
 
 # IF CAPACITORS
-# Two units per side, the bottom plates on the VSS columns and their met4 bottom-plate
-# strips on the outer edge, the top plates joined by an IF spine on met4.
+# Two units per side. The P units are flipped so that the met4 strips of their bottom plates
+# face outwards on both sides, away from the IF spines.
 foreach {side cx flip spine} {p -59.5 1 -44.7 n 59.5 0 44.7} {
   place c_if_${side}_lower cap_mim_m3_1 $cx 91.0 w 24.69 l 24.69 flip $flip
   place c_if_${side}_upper cap_mim_m3_1 $cx 117.0 w 24.69 l 24.69 flip $flip
@@ -418,7 +437,6 @@ rect metal3 -47.0 130.8 -29.0 131.23
 rect metal3 -47.0 129.3 -46.3 131.23
 
 # REPLICA AND GATE BIAS
-# M6 feeds the replica M5 over R2; the gm gates hang from its drain through R3 and R4 (gm.sch).
 place m_replica_source pfet_01v8 -68.0 31.0 w 47 l 1 nf 8
 for {set k 0} {$k <= 8} {incr k} {
   set x [sx -68.0 8 1 $k]
