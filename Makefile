@@ -91,8 +91,10 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< >$(@D)/core.log 2>&1
 	@test -s $@ || { echo "Magic wrote no $@ (see $(@D)/core.log)"; exit 1; }
 
+# The plot of the drawn core in doc/ is redrawn from the GDS that this writes
 layout: netlists build/layout/core.gds build/netlists/core.spice
 	signoff run signoff/core.toml
+	$${PYTHON_EXE:?PYTHON_EXE names the Python that has the klayout module} layout/plot.py
 
 # LOGIC
 # d_cosim loads the Icarus image of the wrapper, built from source

@@ -20,7 +20,7 @@ CROSSINGS = [  # name, process, vdd, temp, passives
 ]
 
 # Besides its own deck and post script, every bench reads these
-SHARED_INPUTS = ["spice", "xschem", "layout", "rtl", "model", str(CONFIG), str(LIMITS)]
+SHARED_INPUTS = ["benches/ibias.spice", "spice", "xschem", "layout", "rtl", "model", str(CONFIG), str(LIMITS)]
 
 
 def git(*words):

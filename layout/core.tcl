@@ -139,6 +139,14 @@ proc ring_strap {x1 x2 y} {
   rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
 }
 
+# ring edge strapped across to the VSS columns on both sides
+proc ring_to_vss {x1 x2 y} {
+  ring_strap $x1 $x2 $y
+  rect metal1 -45.66 [expr {$y - 0.115}] 45.66 [expr {$y + 0.115}]
+  via12 -45.5 $y
+  via12 45.5 $y
+}
+
 proc pin {name layer x y} {
   box ${x}um ${y}um ${x}um ${y}um
   label $name c $layer
@@ -196,12 +204,7 @@ rect metal3 44.5 -3 46.5 100
 # sink guard ring to VSS
 ring_strap -21.2 21.2 0.715
 rect metal1 -21.26 0 21.26 0.715
-foreach y {22.285 43.855} {
-  ring_strap -21.2 21.2 $y
-  rect metal1 -45.66 [expr {$y - 0.115}] 45.66 [expr {$y + 0.115}]
-  via12 -45.5 $y
-  via12 45.5 $y
-}
+foreach y {22.285 43.855} {ring_to_vss -21.2 21.2 $y}
 
 # DEGENERATION
 # R1 is turned so that source_p and source_n leave it on opposite sides.
@@ -254,10 +257,7 @@ via2 -43.6 57.9 1.4
 via2 43.6 55.5 1.4
 rect metal4 -56.145 67.6 7.55 68.4
 rect metal4 -54.255 68.9 5.45 69.7
-ring_strap -10.5 10.5 53.215
-rect metal1 -45.66 53.1 45.66 53.33
-via12 -45.5 53.215
-via12 45.5 53.215
+ring_to_vss -10.5 10.5 53.215
 
 # QUAD
 # One diffusion of 24 fingers, the right half mirroring the left, so every switch has its
@@ -275,14 +275,14 @@ rect metal2 -12.5 79.6 5.92 81.4
 rect metal2 -5.92 77.4 12.5 79.2
 rect metal2 -11.0 74.8 5.92 76.6
 rect metal2 -5.92 72.6 11.0 74.4
-via2 -12.5 80.5 1.4
-via2 12.5 78.3 1.4
-via2 -11.0 75.7 1.4
-via2 11.0 73.5 1.4
-via2 -11.0 64.5 1.4
-via2 11.0 62.1 1.4
-rect metal3 -11.2 63.6 -10.8 76.6
-rect metal3 10.8 61.2 11.2 74.4
+
+# DP and DN risers, 11.2 um between vias on both
+foreach {x bottom} {-11.0 64.5 11.0 62.1} {
+  set top [expr {$bottom + 11.2}]
+  via2 $x $bottom 1.0
+  via2 $x $top 1.0
+  rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.69}] [expr {$x + 0.2}] [expr {$top + 0.69}]
+}
 
 gate_bar nfet 0 $quad_y 10 24 0.15 -1 0 10
 gate_bar nfet 0 $quad_y 10 24 0.15 -1 12 22
@@ -323,30 +323,44 @@ foreach {name cx k} {quad_dummy_left -7.38 0 quad_dummy_right 7.38 2} {
   rect locali [expr {$cx - 0.5}] 66.75 [expr {$cx + 0.5}] 71.25
 }
 
+# quad rings to VSS below and above
+foreach y {71.215 82.785} {ring_to_vss -8.3 8.3 $y}
+
 # IF LOAD RESISTORS
-# R_L of IFP and of IFN side by side in one array between dummies, the IF ends down, the VDD
-# ends up to the PMOS sources' supply track.
-place r_load res_high_po_2p85 0 94.5 l 11.4 nx 4
-foreach cx {-1.665 1.665} {
-  via1_area [expr {$cx - 1.2}] 87.1 [expr {$cx + 1.2}] 88.7
-  via1_area [expr {$cx - 1.2}] 100.3 [expr {$cx + 1.2}] 101.9
-  via2_area [expr {$cx - 1.2}] 100.3 [expr {$cx + 1.2}] 101.9
+# Each R_L is two halves in series, those of IFP (A) and IFN (B) in ABBA order between dummies.
+# The IF and VDD ends are on top. Below, the A halves are joined on metal2 over the B bridge.
+place r_load res_high_po_2p85 0 93.0 l 5.07 nx 6
+foreach cx {-4.995 4.995} {via1_area [expr {$cx - 1.2}] 88.6 [expr {$cx + 1.2}] 90.3}
+rect metal2 -4.995 88.6 4.995 90.3
+rect metal1 -1.665 88.6 1.665 90.3
+foreach {cx riser} {-4.995 -12.5 1.665 12.5} {
+  via1_area [expr {$cx - 1.2}] 95.7 [expr {$cx + 1.2}] 97.4
+  rect metal2 [expr {$cx - 1.2}] 97.4 [expr {$cx + 1.2}] 98.3
+  rect metal2 $cx 97.7 $riser 98.3
+  via2 $riser 98.0
+}
+foreach cx {-1.665 4.995} {
+  via1_area [expr {$cx - 1.2}] 95.7 [expr {$cx + 1.2}] 97.4
+  via2_area [expr {$cx - 1.2}] 95.7 [expr {$cx + 1.2}] 97.4
+  rect metal3 [expr {$cx - 1.25}] 95.65 [expr {$cx + 1.25}] 123.5
   via2 $cx 121.25 3.6
 }
-rect metal3 -2.9 100.3 2.9 123.5
-foreach cx {-4.995 4.995} {
+foreach cx {-8.325 8.325} {
   foreach side {1 -1} {
-    rect locali [expr {$cx - 1.425}] [expr {94.5 + $side * 7.68}] [expr {$cx + 1.425}] [expr {94.5 + $side * 8.345}]
+    rect locali [expr {$cx - 1.425}] [expr {93.0 + $side * 4.515}] [expr {$cx + 1.425}] [expr {93.0 + $side * 5.18}]
   }
 }
-rect locali -6.8 82.75 -6.0 86.2
-rect locali 6.0 82.75 6.8 86.2
-rect metal2 -12.5 87.5 -2.895 88.4
-rect metal2 2.895 87.5 12.5 88.4
-via2 -12.5 87.95 0.5
-via2 12.5 87.95 0.5
-rect metal3 -12.7 79.6 -12.3 117.5
-rect metal3 12.3 77.4 12.7 113.5
+foreach y {87.82 98.18} {ring_to_vss -10.2 10.2 $y}
+
+# IF RISERS
+# Both are 34.6 um between vias. The upper vias are short because the PMOS drain tracks are
+# 4.0 um apart and the quad's only 2.2 um.
+foreach {x bottom} {-12.5 80.5 12.5 78.3} {
+  set top [expr {$bottom + 34.6}]
+  via2 $x $bottom 1.4
+  via2 $x $top 0.6
+  rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.89}] [expr {$x + 0.2}] [expr {$top + 0.49}]
+}
 
 # PMOS SOURCES
 # M1 (A, IFP) and M2 (B, IFN) drains in ABBA order across one row, VDD sources between them.
@@ -367,8 +381,6 @@ for {set k 1} {$k < $pmos_nf} {incr k} {
 rect metal2 -41.44 119.0 41.44 123.5
 rect metal2 -44.7 114.5 40.16 117.5
 rect metal2 -40.16 110.5 44.7 113.5
-via2 -12.5 116.0 2.2
-via2 12.5 112.0 2.2
 foreach k [list 0 $pmos_nf] {dummy_stripe 0 $pmos_y $pmos_nf 1 $k}
 foreach j [list 0 [expr {$pmos_nf - 1}]] {dummy_gate pfet 0 $pmos_y 20 $pmos_nf 1 $j}
 foreach side {1 -1} {
@@ -382,6 +394,12 @@ rect metal3 43.5 104.5 43.9 125.5
 foreach x {-35 -20 20 35} {
   via2 $x 121.25 3.6
   rect metal3 [expr {$x - 0.5}] 119.0 [expr {$x + 0.5}] 128.3
+}
+
+# ring sides up to the VDD rail
+foreach x {-43.14 43.14} {
+  rect viali [expr {$x - 0.085}] 104.3 [expr {$x + 0.085}] 125.4
+  rect metal1 [expr {$x - 0.115}] 104.24 [expr {$x + 0.115}] 125.83
 }
 
 # VDD RAIL
