@@ -80,11 +80,30 @@ def group_of(nets):
     return "other"
 
 
+def series_merged(nets):
+    """Nets of each generator, with two two-terminal generators in series taken as one.
+
+    The LVS that names the extracted nets merges series resistors, so the node between the two
+    halves of an R_L keeps a made-up name once extracted, and only its ends tell the group.
+    """
+    users = {}
+    for name, touched in nets.items():
+        for net in touched - {"0", "vdd"}:
+            users.setdefault(net, []).append(name)
+    merged = dict(nets)
+    for net, names in users.items():
+        if len(names) == 2 and all(len(nets[name] - {"0"}) == 2 for name in names):
+            ends = (nets[names[0]] | nets[names[1]]) - {net}
+            merged.update(dict.fromkeys(names, ends))
+    return merged
+
+
 def grouped_shares(shares, nets):
     """Each group's part of the output noise, from each generator's share and the nets it touches."""
+    merged = series_merged(nets)
     grouped = dict.fromkeys(GROUPS, 0.0)
     for name, share in shares.items():
-        grouped[group_of(measure.generator_nets(nets, name))] += share
+        grouped[group_of(measure.generator_nets(merged, name))] += share
     return grouped
 
 

@@ -488,7 +488,8 @@ EXTRACTED = {
     "xdut.xcore.xgm.xr3": "xdut.xcore.x18", "xdut.xcore.xgm.xr4": "xdut.xcore.x7",
     "xdut.xcore.xquad.xm1": "xdut.xcore.x15", "xdut.xcore.xquad.xm2": "xdut.xcore.x12",
     "xdut.xcore.xquad.xm3": "xdut.xcore.x6", "xdut.xcore.xquad.xm4": "xdut.xcore.x0",
-    "xdut.xcore.xload.xr1": "xdut.xcore.x10", "xdut.xcore.xload.xr2": "xdut.xcore.x19",
+    "xdut.xcore.xload.xr1": "xdut.xcore.x10", "xdut.xcore.xload.xr5": "xdut.xcore.x21",
+    "xdut.xcore.xload.xr2": "xdut.xcore.x22", "xdut.xcore.xload.xr6": "xdut.xcore.x19",
     "xdut.xcore.xload.xm1": "xdut.xcore.x4", "xdut.xcore.xload.xm2": "xdut.xcore.x9",
     "xdut.xcore.xload.xr3": "xdut.xcore.x17", "xdut.xcore.xload.xr4": "xdut.xcore.x1",
 }
@@ -499,6 +500,7 @@ EXPECTED_GROUPS = {
     "rrfp": "source", "xdut.xcore.xgm.xm2": "gm_pair", "xdut.xcore.xgm.xm3": "sinks",
     "xdut.xcore.xgm.xr1": "degeneration", "xdut.xcore.xgm.xr4": "gate_bias", "xdut.xcore.xgm.xm6": "replica",
     "xdut.xcore.xload.xm2": "pmos_loads", "xdut.xcore.xload.xr1": "load_resistors",
+    "xdut.xcore.xload.xr6": "load_resistors",
     "xdut.xcore.xload.xr4": "cm_sense", "xdut.xcore.xquad.xm3": "switches", "rlop": "lo_buffer",
     "xdut.xlobuf.xr1": "lo_buffer", "xdut.xcmfb.xm16": "cmfb", "xdut.xdac.xmp5a": "dac",
     "xdut.xdac.xmsp5": "dac", "rif": "bench_load", "xmref": "other", "xdut.xcmp.xmpa": "other",
@@ -518,7 +520,7 @@ def test_device_nets_of_the_schematic_case():
     assert nets["xdut.xcore.xgm.xm1"] == {"xdut_xcore_dp", "rfp", "xdut_xcore_xgm_source_p", "0"}
     assert nets["xdut.xcore.xquad.xm4"] == {"ifn", "xdut_lobp", "xdut_xcore_dn", "0"}
     assert not {"xdut", "xdut.xcore", "xdut.xcore.xgm", "crfp", "vdd"} & set(nets)
-    assert measure.generator_nets(nets, "xdut.xcore.xload.xr2.x0") == {"ifn", "vdd", "0"}
+    assert measure.generator_nets(nets, "xdut.xcore.xload.xr2.x0") == {"ifn", "xdut_xcore_xload_midn", "0"}
     with pytest.raises(ValueError, match="not in the netlist"):
         measure.generator_nets(nets, "xdut.xcore.xgm.xm9")
     assert set(EXTRACTED) | set(OUTSIDE_CORE) <= set(nets)
@@ -526,8 +528,8 @@ def test_device_nets_of_the_schematic_case():
 
 def test_noise_sorting_survives_extraction():
     post = noise_post()
-    schematic = measure.device_nets(CASES / "noise_schematic.sp")
-    extracted = measure.device_nets(CASES / "noise_extracted.sp")
+    schematic = post.series_merged(measure.device_nets(CASES / "noise_schematic.sp"))
+    extracted = post.series_merged(measure.device_nets(CASES / "noise_extracted.sp"))
     twin = dict(EXTRACTED, **{name: name for name in OUTSIDE_CORE})
     for name, other in twin.items():
         assert post.group_of(schematic[name]) == post.group_of(extracted[other]), name

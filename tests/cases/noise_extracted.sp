@@ -22,7 +22,7 @@ X6 IFP LOBN DN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15
 X7 RFN xgm_gate_bias VSS sky130_fd_pr__res_high_po_1p41 l=8
 X8 xgm_source_n xgm_source_p VSS sky130_fd_pr__res_high_po_5p73 l=1.2
 X9 IFN PG VDD VDD sky130_fd_pr__pfet_01v8 w=640 l=1
-X10 IFP VDD VSS sky130_fd_pr__res_high_po_2p85 l=10
+X10 IFP net_n6_42_88_385 VSS sky130_fd_pr__res_high_po_2p85 l=5
 X11 DN RFN xgm_source_n VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15
 X12 IFN LOBN DP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15
 X13 VSS xgm_replica_source VSS sky130_fd_pr__res_high_po_5p73 l=1
@@ -31,8 +31,10 @@ X15 IFP LOBP DP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15
 X16 xgm_gate_bias PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1
 X17 CMS IFP VSS sky130_fd_pr__res_high_po_0p35 l=20
 X18 RFP xgm_gate_bias VSS sky130_fd_pr__res_high_po_1p41 l=8
-X19 IFN VDD VSS sky130_fd_pr__res_high_po_2p85 l=10
+X19 net_n3_09_88_385 VDD VSS sky130_fd_pr__res_high_po_2p85 l=5
 X20 IFP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+X21 VDD net_n6_42_88_385 VSS sky130_fd_pr__res_high_po_2p85 l=5
+X22 IFN net_n3_09_88_385 VSS sky130_fd_pr__res_high_po_2p85 l=5
 C0 DP VSS 21.3f
 C1 xgm_source_p xgm_source_n 4.1f
 C2 IFP IFN 2.2f

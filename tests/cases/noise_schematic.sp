@@ -31,8 +31,10 @@ XM4 IFN LOBP DN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60
 .ends
 
 .subckt ifload IFP IFN PG CMS VDD VSS
-XR1 IFP VDD VSS sky130_fd_pr__res_high_po W=2.85 L=10
-XR2 IFN VDD VSS sky130_fd_pr__res_high_po W=2.85 L=10
+XR1 IFP MIDP VSS sky130_fd_pr__res_high_po W=2.85 L=5
+XR5 MIDP VDD VSS sky130_fd_pr__res_high_po W=2.85 L=5
+XR2 IFN MIDN VSS sky130_fd_pr__res_high_po W=2.85 L=5
+XR6 MIDN VDD VSS sky130_fd_pr__res_high_po W=2.85 L=5
 XM1 IFP PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=640
 XM2 IFN PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=640
 XR3 CMS IFP VSS sky130_fd_pr__res_high_po W=0.35 L=20
