@@ -52,14 +52,14 @@ mismatch: setup all
 	$(PYTHON) benches/mismatch.py --jobs $(JOBS)
 
 # SIGN-OFF
-# Every configuration runs at once. The core's takes a quarter of the cores, since its layout
-# checks and short conversions finish long before the whole-circuit transients of the mixer's.
+# Every configuration runs at once. The core's takes one core, since its layout checks and
+# three short conversions finish long before the whole-circuit transients of the mixer's.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: setup all
 	$(VENV)/bin/python -m pytest -q tests
 	@mkdir -p build/signoff
-	@cores=$$(nproc); share=$$(( cores / 4 > 0 ? cores / 4 : 1 )); rest=$$(( cores - share > 0 ? cores - share : 1 )); \
+	@cores=$$(nproc); share=1; rest=$$(( cores - share > 0 ? cores - share : 1 )); \
 	pids=""; for config in $(CONFIGS); do \
 	  case $$config in */core.toml) jobs=$$share ;; *) jobs=$$rest ;; esac; \
 	  echo "signoff run $$config -j $$jobs"; \
