@@ -138,7 +138,11 @@ That `.ci/run` took 1961 s of wall time on 8 cores, over the specification's aim
 The mixer's `signoff run` spent 1457 s on its rows and then 487 s on the crossed-comparator fault
 (three wake runs of about 500 s each), while the core's finished within 6 minutes and left its two
 cores idle. `make test` now gives the core's configuration one core and the mixer's the other
-seven.
+seven. A second `.ci/run`, in a clean clone of commit a22d3ab placed beside the shared lock so that
+`signoff run` compared it (lock passed in both configurations, while the first clone had no lock
+beside it), gave every figure above unchanged and took 1840 s, still 40 s over the aim. Its mixer
+rows took 1333 s and the fault 492 s. The fault runs only after the rows, so its three wake runs
+come on top of the longest bench.
 
 ### Crossings
 
