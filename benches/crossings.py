@@ -86,12 +86,12 @@ def run_bench(config, bench, jobs):
     print("$", " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout + done.stderr, end="", flush=True)
-    figures, faults = summary(bench, done.stdout)[:2]
+    figures, faults, rows = summary(bench, done.stdout)
     for name in names:
         if name not in figures and name not in faults:
             faults[name] = f"signoff sim printed no result (exit {done.returncode})"
     record = {"bench": bench, "state": describe(before, tree_state(bench)), "figures": figures,
-              "faults": faults, "rows": summary(bench, done.stdout)[2], "exit": done.returncode}
+              "faults": faults, "rows": rows, "exit": done.returncode}
     (FOLDER / f"{bench}.json").write_text(json.dumps(record, indent=1))
     return record
 

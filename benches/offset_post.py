@@ -34,8 +34,7 @@ def main():
     # half period left over moves the mean by well under a microvolt.
     trimmed = measure.mean_value(t, difference, TRIMMED_START, TRIMMED_START + 1 / IF)
 
-    bits = [measure.mean_value(t, record[name], TRIMMED_START, t[-1]) > vdd / 2 for name in BITS]
-    code = int("".join("1" if bit else "0" for bit in bits), 2)
+    code = measure.trim_code(t, [record[name] for name in BITS], TRIMMED_START, t[-1], vdd / 2)
 
     print(f"untrimmed_mv = {abs(untrimmed) * 1e3:.3f}")
     print(f"trimmed_mv = {abs(trimmed) * 1e3:.3f}")

@@ -55,8 +55,7 @@ def main():
 
     # FINAL CODE AND RESIDUAL
     if done is not None and done + 50e-9 < TONE_START:
-        bits = [measure.mean_value(t, record[name], done + 50e-9, TONE_START) > vdd / 2 for name in codes]
-        code = int("".join("1" if bit else "0" for bit in bits), 2)
+        code = measure.trim_code(t, [record[name] for name in codes], done + 50e-9, TONE_START, vdd / 2)
         _, means = measure.period_means(t, difference, enable, TONE_START, 1 / LO)
         print(f"final_code = {code}")
         print(f"residual_mv = {abs(means[-1]) * 1e3:.3f}")

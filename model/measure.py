@@ -189,6 +189,11 @@ def twotone_iip3_dbm(input_dbm, fundamental, intermod):
     return input_dbm + 20.0 * math.log10(abs(fundamental) / abs(intermod)) / 2.0
 
 
+def trim_code(t, bits, start, stop, threshold):
+    """Code held on the trim bits (most significant first), each averaged from start to stop."""
+    return int("".join("1" if mean_value(t, bit, start, stop) > threshold else "0" for bit in bits), 2)
+
+
 def code_margin(code, bits=6):
     """Codes between the final trim code and the nearer end of the DAC."""
     top = 2**bits - 1

@@ -180,6 +180,15 @@ def test_code_margin_refuses_bad_code(code):
         measure.code_margin(code)
 
 
+def test_trim_code_reads_bits_most_significant_first():
+    t = np.linspace(0.0, 1e-6, 1001)
+    high, low = np.full_like(t, 1.8), np.zeros_like(t)
+    late = np.where(t > 0.5e-6, 1.8, 0.0)
+    bits = [high, low, low, late, low, high]
+    assert measure.trim_code(t, bits, 0.6e-6, 1e-6, 0.9) == 0b100101
+    assert measure.trim_code(t, bits, 0.0, 0.4e-6, 0.9) == 0b100001
+
+
 # OFFSET READBACK
 def test_check_offset_within_tolerance():
     assert measure.check_offset(0.0985, 0.1) == 0.0985
