@@ -142,7 +142,10 @@ seven. A second `.ci/run`, in a clean clone of commit a22d3ab placed beside the 
 `signoff run` compared it (lock passed in both configurations, while the first clone had no lock
 beside it), gave every figure above unchanged and took 1840 s, still 40 s over the aim. Its mixer
 rows took 1333 s and the fault 492 s. The fault runs only after the rows, so its three wake runs
-come on top of the longest bench.
+come on top of the longest bench. A third `.ci/run`, in a clean clone of commit db76b22 beside the
+lock with an empty HOME, gave every figure above unchanged again (lock passed in both
+configurations) and took 1725 s, 75 s under the aim: mixer rows 1267 s, fault 445 s. The last two
+runs did the same work and differ by 115 s, so the aim is met with little margin.
 
 ### Crossings
 
