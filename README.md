@@ -26,7 +26,7 @@ trims a current DAC until a comparator at the IF outputs sees no differential of
 
 The transconductor is a differential common-source pair (96/0.15 um per side) with 1.5 mA sinks
 and a 129 ohm degeneration resistor between the sources, so no DC current flows in it. The gates
-are biased from a replica through 2 kohm, which settles with the 20 pF DC blocks in 40 ns. The
+are biased from a replica through 2 kohm, a time constant of 40 ns with the 20 pF DC blocks. The
 replica runs at 0.38 mA, because at every wake it must charge both DC blocks from zero before the
 first trial bit. The quad is four 60/0.15 um switches driven by a one-stage CML buffer. The IF
 loads are 1.44 kohm poly resistors to VDD, each drawn as two series halves, beside PMOS sources
@@ -35,11 +35,13 @@ common mode to 0.69 VDD, which leaves each PMOS source about 0.15 V of swing bef
 saturation.
 
 The trim DAC steers binary-weighted unit sinks between IFP and IFN in steps of about 1.85 mV at
-the IF. While CMPEN is high a half-step sink on IFN centres the one-sided result of the search.
-The comparator is a resistively loaded preamplifier (gain 7.9) ahead of a StrongARM, whose outputs
-drive a NOR latch that is held reset while CMPEN is low. The logic waits two clock periods after
-its synchroniser, then decides one bit per clock period, and DONE rises on the 11th rising clock
-edge after EN.
+the IF, from the whole-circuit schematic run at tt with the codes forced that the design note "Trim
+step smaller than planned" records; it has not been run again on the extracted core. While CMPEN
+is high a half-step sink on IFN centres the one-sided result of the search. The comparator is a
+resistively loaded preamplifier, sized by hand for a gain near 8, ahead of a StrongARM, whose
+outputs drive a NOR latch that is held reset while CMPEN is low. The logic waits two clock
+periods after its synchroniser, then decides one bit per clock period, and DONE rises on the 11th
+rising clock edge after EN.
 
 Every bias current is mirrored from IBIAS. While EN is low, a switch in series with the IBIAS pin
 opens and the mirror gates are held at VSS, so the pin draws no current and every block is off.
