@@ -8,7 +8,7 @@ BENCHES := conversion noise offset wake powerdown cmfb twotone
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl typ corners iip3 twotone layout test setup clean
+.PHONY: all netlists rtl rtl-bench flow typ corners iip3 twotone layout test setup clean
 
 # Python of the project, with the pinned packages
 VENV := build/venv
@@ -103,6 +103,14 @@ rtl: build/rtl/cesmix_cal_cosim.vvp
 build/rtl/cesmix_cal_cosim.vvp: rtl/cesmix_cal_cosim.sv rtl/cesmix_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# The self-checking bench and the reset test, each built from source
+rtl-bench:
+	$(PYTHON) rtl/run.py build/rtl/bench
+
+# ORFS on sky130hd. FLOW_HOME stays untouched, and the work folders go to build/flow.
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build
