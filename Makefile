@@ -8,7 +8,7 @@ BENCHES := conversion noise offset wake powerdown cmfb twotone
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl rtl-bench flow typ corners iip3 twotone layout test setup clean
+.PHONY: all netlists rtl rtl-bench flow typ corners iip3 twotone layout datasheet test setup clean
 
 # Python of the project, with the pinned packages
 VENV := build/venv
@@ -95,6 +95,21 @@ build/layout/core.gds: layout/core.tcl
 layout: netlists build/layout/core.gds build/netlists/core.spice
 	signoff run signoff/core.toml
 	$${PYTHON_EXE:?PYTHON_EXE names the Python that has the klayout module} layout/plot.py
+
+# DATASHEET
+# The curves take the figures of the mixer's last sign-off run (make test) and the records that the tt
+# runs of wake, twotone and noise keep here. make -j 3 datasheet runs the three at once.
+VALUES ?= build/signoff/cesmix/spec/values.csv
+PLOTS := build/plots
+
+datasheet: setup $(PLOTS)/wake_tt.npz $(PLOTS)/twotone_tt.npz $(PLOTS)/noise_tt.npz
+	@test -s $(VALUES) || { echo "$(VALUES) is missing: run make test first"; exit 1; }
+	$(VENV)/bin/python doc/plots.py $(VALUES) $(PLOTS)
+
+$(PLOTS)/%_tt.npz: | all
+	@mkdir -p $(@D)
+	CESMIX_PLOT_DIR=$(abspath $(@D)) signoff sim $(CONFIG) $* --corner tt >$(@D)/$*.out
+	@test -s $@ || { echo "signoff sim $* kept no record (see $(@D)/$*.out)"; exit 1; }
 
 # LOGIC
 # d_cosim loads the Icarus image of the wrapper, built from source

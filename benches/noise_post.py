@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from model import measure
+from model import measure, plot_record
 
 LO = 913e6
 IF = 2e6
@@ -141,6 +141,7 @@ def main():
     print(f"crossing_fraction = {crossing_fraction:.4f}")
     for group in GROUPS:
         print(f"share_{group}_pct = {100 * grouped[group]:.2f}")
+    plot_record.keep("noise", groups=list(GROUPS), shares=[grouped[group] for group in GROUPS], nf_db=10 * math.log10(factor))
 
 
 if __name__ == "__main__":

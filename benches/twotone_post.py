@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from model import measure
+from model import measure, plot_record
 
 LO = 913e6
 TONES = (915e6, 916e6)
@@ -31,6 +31,10 @@ def main():
     print(f"im3_low_dbc = {measure.gain_db(products[0], fundamentals[0]):.2f}")
     print(f"im3_high_dbc = {measure.gain_db(products[1], fundamentals[1]):.2f}")
     print(f"iip3_dbm = {measure.worst_twotone_iip3_dbm(input_dbm, *fundamentals, *products):.2f}")
+
+    # DATASHEET RECORD
+    times, values = measure.window(t, output, *WINDOW)
+    plot_record.keep("twotone", time=times, output=values, input_dbm=input_dbm)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from model import measure
+from model import measure, plot_record
 
 LO = 913e6
 RF = 915e6
@@ -59,6 +59,13 @@ def main():
         _, means = measure.period_means(t, difference, enable, TONE_START, 1 / LO)
         print(f"final_code = {code}")
         print(f"residual_mv = {abs(means[-1]) * 1e3:.3f}")
+
+    # DATASHEET RECORD
+    # Every 25th point (0.5 ns) is plenty for the plot, and the offset goes as its LO-period means.
+    bits = sum((record[name] > vdd / 2).astype(int) << (5 - index) for index, name in enumerate(codes))
+    ends, means = measure.period_means(t, difference, t[0], t[-1], 1 / LO)
+    plot_record.keep("wake", time=t[::25], common=common[::25], code=bits[::25], done=record["v(done)"][::25] > vdd / 2,
+                     enable=enable, tone_start=TONE_START, period_ends=ends, offset=means)
 
 
 if __name__ == "__main__":
