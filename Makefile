@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/cesmix.toml
 CORNER ?= tt
-BENCHES := conversion noise offset wake powerdown cmfb twotone
+BENCHES := conversion noise offset wake powerdown cmfb twotone model
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -34,9 +34,11 @@ corners: setup all
 iip3: setup all
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 
-# The long two-tone records run on the model, which is not built yet
-twotone:
-	@echo "make twotone: the model that runs the long two-tone records is not built yet (signoff/pending)"; exit 1
+# LONG RECORDS ON THE MODEL
+# The model bench fits the model at each corner, then the two-tone sweep of input level, the SFDR
+# and the trim statistics run on it. The table goes to build/twotone.md.
+twotone: setup all
+	$(PYTHON) model/twotone.py
 
 # CROSSINGS AND MISMATCH, OUTSIDE CI
 # Tables go to build/crossings.md and build/mismatch.md. JOBS caps the simulations run at once.
