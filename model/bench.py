@@ -81,7 +81,8 @@ def simulate(name, folder, values):
     text = log.read_text()
     found = SPICE_ERROR.search(text)
     if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0] if found else ""
+        reason = line.strip() or f"exit code {done.returncode}"
         raise BenchError(f"{name} deck failed: {reason} (see {log})")
 
 
