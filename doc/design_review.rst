@@ -166,7 +166,8 @@ from its record at tt and ss_cold, and R24 from the bias schematic.
      - high
      - The model is fitted to runs of the extracted core with its real neighbours, and the sink
        fault is planted where the simulated netlist sees it.
-     - not built yet: the model and its bench are listed in ``signoff/pending``
+     - model bench at every corner (``model_agreement``); the ``gm_mirror`` fault, planted in
+       the bias schematic, on ``model_gain``
    * - R20
      - A bench PMOS reference carries its own 20 uA in power-down too, so counting its supply
        reads over 20 uA for any design.
@@ -193,7 +194,7 @@ from its record at tt and ss_cold, and R24 from the bias schematic.
      - medium
      - The model takes the DP/DN loss from an .ac of the core at 915 MHz and prints each error
        term apart.
-     - not built yet: the model and its bench are listed in ``signoff/pending``
+     - model bench at every corner, which prints the DP/DN term beside the others
    * - R24
      - The bias cell clamped IBIAS to VSS while EN was low, so the reference's 20 uA kept flowing
        outside ``i(vdd)``, four times the power-down limit.
