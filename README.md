@@ -66,7 +66,7 @@ kit's device generators and joins them with rectangles and vias. The matching fo
 
 `layout/plot.py` draws the picture above from the GDS that `make layout` writes. The core takes
 21,057 um² and the extraction adds 1,654 fF of wiring capacitance, both as printed by the
-`signoff run signoff/core.toml` of the CI run below.
+`signoff run signoff/core.toml` of the CI run at db76b22.
 
 What the layout leaves open:
 
@@ -77,127 +77,76 @@ What the layout leaves open:
 - lobuf, bias, cmfbamp, trimdac and comparator are not drawn. They run as schematics with
   estimated wire loads on the nets outside the core (`spice/cesmix.spice`).
 
+## Schematics
+
+The eight leaf cells in `xschem/` are drawn with wires. Signal flows left to right, VDD is at the
+top and VSS at the bottom, the differential halves are mirrored, and the size reason of each
+device stands beside it. gm, quad and ifload are placed as `layout/core.tcl` places them, so the
+schematic and the layout read alike. The larger cells are drawn as wired groups whose bias and
+control nets are joined by labels. The trim DAC is a regular array that `xschem/cal_cells.py`
+types out, and its output says so. The comparator is drawn by hand.
+
+When the schematics were redrawn (commit da4ede7), netgen compared each new netlist with the one
+before it. All eight cells matched uniquely with equivalent pins and identical device parameters.
+The only change is that the PMOS devices of the comparator and the trim DAC now have their source
+on the upper node, which changes nothing at nf = 1. The cmfb and conversion benches at tt printed
+the same figures as before.
+
+## Model
+
+The behavioural model in `model/` is fitted at every corner by the command bench `model` to runs
+of the extracted core with lobuf, bias and cmfbamp as schematics. The transconductor is a cubic
+in the differential gate voltage, fitted to a DC sweep with the IF outputs held by sources. The
+quad steers as tanh((LOBP - LOBN) / Vs), with Vs fitted to a steering sweep, driven by the LOBP/LOBN
+waveform of a short lobuf transient. The RF term at DP/DN comes from an .ac at 915 MHz against
+1 kHz with the quad held. The IF load is the IF conductance swept across the LO crossing and
+averaged over the LO waveform, because the held-state .ac misses the crossing, where IFP and IFN
+are joined through the switches. The IF capacitance comes from an .ac and the loads' compression
+from a sweep of the IF current. The bench runs one transistor conversion of its own and prints
+the model's error against it, with each term of the gain apart.
+
+`make twotone` fits the model at each corner through the model bench, then runs the two-tone
+records over input level, the SFDR and the trim statistics over 2000 fixed seeds on the model,
+and writes build/twotone.md. The datasheet gives its figures, which all come from the model.
+
+## Logic and flow
+
+`cesmix_cal` is tested in Icarus against a behavioural model of the analog (an IF offset, the
+trim DAC, the half-step shift while CMPEN is high, and a comparator with an offset and seeded
+noise). The bare logic and the d_cosim wrapper each close their own loop through a copy of the
+model. The testbench runs every final code from 0 to 63, offsets beyond both rails, EN falling
+at several points of the search and rising again, a stopped clock, and CMP unknown for one
+decision. The reset test gives EN a falling edge first, since the bare logic is unknown until
+then, and counts every x or z on TRIM, CMPEN and DONE through power-up, searches and seeded EN
+toggles.
+
+With CMP unknown at a strobe, the wrapper reads it as low and the search finishes. The bare
+logic's bit under trial reads x, as do the bits after it, while CMPEN and DONE keep their timing.
+A gate cannot give x, so we keep the RTL as it is and the bench checks both behaviours.
+
+`flow/run.py` (`make flow`) runs the kit's stock ORFS flow on sky130hd with its work folders
+outside the tree. The clock is 100 ns with a 5% derate (0.95 early, 1.05 late), EN is a false
+path, and the flow repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners
+with a HOLD_SLACK_MARGIN of 0.1 ns. The slow corner's 1.60 V is below the mixer's 1.71 V, so it
+is the harder case for setup. No KLayout DRC or LVS is run on the flow's GDS.
+
 ## Results
 
-Every deck that reaches the core runs on its capacitance-only extraction, with the other blocks as
-schematics. The first table is the `signoff run` of `.ci/run` in a clean clone of commit 2eb2306,
-which ended in SIGNOFF OPEN. It is the worst figure over the corners that each row names, and over
-12 fixed-seed mismatch samples at tt for the offset rows.
+`doc/datasheet.md` holds every row of the specification with its limit, figure, corner, source
+and run, the figures of each bench by corner, the model's figures, the crossings and mismatch
+records, and the main curves.
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| conversion gain | at least 8 dB | 12.37 dB | ff_hot | CI, conversion bench |
-| IIP3, three-point estimate | at least -6 dBm | +3.43 dBm | ff_hot | CI, conversion bench |
-| SSB noise figure (estimate from .noise) | at most 18 dB | 16.12 dB | ss_cold | CI, noise bench |
-| IF offset after trim | at most 8 mV | 2.07 mV | tt, sample 8 | CI, offset bench |
-| final code inside the DAC | at least 1 code | 25 codes | tt, sample 2 | CI, offset bench |
-| enable to calibrated IF | at most 1500 ns | 1099.3 ns | every corner | CI, wake bench |
-| enable to IF common mode within 10 mV | at most 450 ns | 292.4 ns | ss_cold | CI, wake bench |
-| gain of the whole circuit after calibration, tt | at least 8 dB | 13.78 dB | tt | CI, wake bench |
-| gain of the whole circuit after calibration | at least 8 dB | 12.38 dB | ff_hot | CI, wake bench |
-| supply current | at most 9 mA | 5.21 mA | tt | CI, wake bench |
-| power-down current | at most 5 uA | 0.63 uA | ff_hot | CI, powerdown bench |
-| CMFB phase margin | at least 45 deg | 68.7 deg | ss_cold | CI, cmfb bench |
-| two-tone IIP3 (stretch) | at least -4 dBm | -0.87 dBm | tt | CI, twotone bench |
-| SSB noise figure (stretch) | at most 14 dB | 16.12 dB, missed | ss_cold | CI, noise bench |
-| IF offset before trim (stretch) | at most 8 mV | 11.43 mV, missed | tt, sample 2 | CI, offset bench |
-| model against transistors | at most 1 dB | not built | | pending |
-| RTL bench and reset test | 0 failures, 0 unknowns | not built | | pending |
-| flow violations and slack | 0, and no negative slack | not built | | pending |
-
-The benches print more than their rows. Per corner, from the same CI run unless marked `sim`
-(`signoff sim signoff/cesmix.toml BENCH --corner C --samples 0` in the same clone, for the corners
-that no row asks of that bench):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| conversion gain, dB | 13.77 | 14.76 | 12.37 |
-| gain with each IF output displaced by a DC current, dB | 13.64 (0.142 V) | 14.60 (0.160 V) | 12.26 (0.120 V) |
-| three-point IIP3, dBm (gate offset read back within 0.1%) | +3.69 | +3.52 | +3.43 |
-| two-tone IIP3 at -30 dBm per tone, dBm | -0.87 | -1.30 (sim) | -0.43 (sim) |
-| SSB noise figure, dB | 15.48 | 16.12 | 14.93 |
-| IF common mode, V | 1.249 | 1.178 | 1.317 |
-| CMFB phase margin, deg, and unity-gain frequency, MHz | 71.7, 6.4 | 68.7, 7.1 | 74.6, 5.7 |
-| wake: enable to calibrated IF, ns, and clock edges to DONE | 1099.3, 11 | 1099.3, 11 | 1099.3, 11 |
-| wake: IF common mode within 10 mV, ns | 285.9 | 292.4 | 259.6 |
-| wake: gain after calibration, dB, and final code | 13.78, 32 | 14.76, 32 | 12.38, 32 |
-| supply current, mA | 5.21 | 5.07 | 5.30 |
-| offset after trim without mismatch, mV | | 0.26 (sim) | 0.22 (sim) |
-| power-down current, uA | 0.0059 (sim) | 0.0003 (sim) | 0.63 |
-
-At tt the noise is shared between the current sinks (30%), the PMOS load sources (26%), the gm
-pair (16%), the degeneration (12%), the source (7%), the switches (5%), the trim DAC (2%) and the
-load resistors (2%).
-
-The same CI run signed off the drawn core (`signoff/core.toml`, SIGNOFF PASS): zero DRC errors in
-Magic and KLayout, an LVS match against `core` with its three children, and a conversion gain on
-the extracted core of 13.77 dB at tt, 14.76 dB at ss_cold and 12.37 dB at ff_hot. Both planted
-faults were caught. With the comparator inputs crossed in `cesmix`, `wake_time` reads 2347.5 ns,
-the record's length, at every corner, with the search at code 0 and 53 to 62 mV left. With a quad
-drain drawn to the wrong IF output, LVS fails.
-
-That `.ci/run` took 1961 s of wall time on 8 cores, over the specification's aim of 30 minutes.
-The mixer's `signoff run` spent 1457 s on its rows and then 487 s on the crossed-comparator fault
-(three wake runs of about 500 s each), while the core's finished within 6 minutes and left its two
-cores idle. `make test` now gives the core's configuration one core and the mixer's the other
-seven. A second `.ci/run`, in a clean clone of commit a22d3ab placed beside the shared lock so that
-`signoff run` compared it (lock passed in both configurations, while the first clone had no lock
-beside it), gave every figure above unchanged and took 1840 s, still 40 s over the aim. Its mixer
-rows took 1333 s and the fault 492 s. The fault runs only after the rows, so its three wake runs
-come on top of the longest bench. A third `.ci/run`, in a clean clone of commit db76b22 beside the
-lock with an empty HOME, gave every figure above unchanged again (lock passed in both
-configurations) and took 1725 s, 75 s under the aim: mixer rows 1267 s, fault 445 s. The last two
-runs did the same work and differ by 115 s, so the aim is met with little margin.
-
-### Crossings
-
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
-that the locked corners leave out. This run was at commit 510dd9b, with no uncommitted changes,
-on the extracted core. Every row holds there. The stretch noise figure is missed at all three, as
-at the corners.
-
-| Figure | ss, 1.71 V, -40 C, low passives | ff, 1.71 V, 85 C | ff, 1.89 V, 85 C, high passives |
-|---|---|---|---|
-| conversion gain, dB | 14.02 | 12.60 | 13.15 |
-| three-point IIP3, dBm | +1.98 | +4.76 | +4.70 |
-| SSB noise figure, dB | 14.80 | 15.78 | 16.15 |
-| CMFB phase margin, deg, and unity-gain frequency, MHz | 73.6, 6.7 | 73.0, 5.7 | 70.2, 6.0 |
-| wake: enable to calibrated IF, ns | 1099.3 | 1099.3 | 1099.3 |
-| wake: IF common mode settled within 10 mV, ns | 273.8 | 291.4 | 279.3 |
-| wake: gain after calibration, dB, and final code | 14.02, 32 | 12.61, 32 | 13.15, 32 |
-| supply current, mA | 5.03 | 5.21 | 5.34 |
-| power-down current, uA | 0.0003 | 0.455 | 0.634 |
-
-### Mismatch
-
-`make mismatch` runs the offset bench's 12 fixed-seed samples at ss_cold and ff_hot. This run was
-at commit 510dd9b, with no uncommitted changes, on the extracted core. Every trimmed offset is
-within 8 mV (worst 2.62 mV, ff_hot sample 6) and every final code is at least 25 codes inside the
-DAC. Before trim, three samples are above the stretch row's 8 mV (ss_cold samples 2 and 8,
-ff_hot sample 2). The extraction changes the draw of each sample, so these samples are not those
-of the schematic run.
-
-| Sample | ss_cold trimmed, mV | ss_cold untrimmed, mV | ss_cold code margin | ff_hot trimmed, mV | ff_hot untrimmed, mV | ff_hot code margin |
-|---|---|---|---|---|---|---|
-| 1 | 1.126 | 3.719 | 30 | 0.239 | 0.747 | 31 |
-| 2 | 0.572 | 12.614 | 25 | 0.101 | 10.322 | 25 |
-| 3 | 0.819 | 2.253 | 30 | 0.533 | 2.130 | 30 |
-| 4 | 0.695 | 0.206 | 31 | 1.061 | 1.730 | 31 |
-| 5 | 1.853 | 5.311 | 28 | 1.220 | 6.732 | 27 |
-| 6 | 2.030 | 2.602 | 31 | 2.618 | 1.397 | 31 |
-| 7 | 0.244 | 6.579 | 28 | 0.433 | 2.130 | 30 |
-| 8 | 1.885 | 8.311 | 26 | 1.674 | 7.254 | 26 |
-| 9 | 0.619 | 6.051 | 28 | 0.046 | 5.885 | 28 |
-| 10 | 1.454 | 0.196 | 31 | 0.013 | 0.522 | 31 |
-| 11 | 0.191 | 0.717 | 31 | 1.499 | 1.995 | 31 |
-| 12 | 0.724 | 0.185 | 31 | 0.829 | 0.337 | 31 |
+The last `.ci/run` recorded here, in a clean clone of commit db76b22 beside the shared lock with an
+empty HOME, took 1725 s of wall time on 8 cores, 75 s under the 30 minute aim: 1267 s for the
+mixer's rows and 445 s for the crossed-comparator fault, whose three wake runs come after the
+rows. Since then the model bench (about 2 min 12 s of one thread at each corner), the logic's
+testbench and flow (about 1 minute) and two planted faults have been added.
 
 ### Not met or not built
 
 `signoff/pending` lists every figure that is not met and every part of the specification that is
 not built, and CI prints it. The stretch noise figure and the stretch offset before trim are
-missed. The Python model, the RTL bench and reset test, the logic's flow, two planted faults that
-need the model or the RTL bench, and the datasheet are not built yet.
+missed. The comparator's PB port reaches no device and stays until its instance line changes.
 
 ## Running it
 
@@ -211,50 +160,35 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 Both install the pinned Python packages of `requirements.txt` into `build/venv` first. `make corners`
 runs every bench at every corner, `make iip3 CORNER=ss_cold` one linearity estimate, and
 `make netlists` and `make rtl` build the leaf netlists and the co-simulated logic. `make layout`
-draws the core, signs it off with `signoff/core.toml` and redraws its plot. `make crossings` and
-`make mismatch` run outside CI and write their tables to `build/crossings.md` and
-`build/mismatch.md`, with the commit and any uncommitted inputs.
+draws the core, signs it off with `signoff/core.toml` and redraws its plot. `make rtl-bench` runs
+the logic's testbench and reset test, and `make flow` the logic's flow. `make crossings`,
+`make mismatch` and `make twotone` run outside CI and write their tables to `build/crossings.md`,
+`build/mismatch.md` and `build/twotone.md`, with the commit and any uncommitted inputs.
+`make -j 3 datasheet` runs the tt wake, twotone and noise benches once more to keep their records,
+and `doc/plots.py` draws the datasheet's curves from them and from the figures of the last
+`make test`.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
-xschem, Magic, netgen, KLayout, Icarus Verilog 13 (with ngspice's `ivlng` d_cosim library) and the
-sky130A PDK under `$PDK_ROOT`. `.ci/run` checks for them, installs the Python packages and runs
-`make test`. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`.
+xschem, Magic, netgen, KLayout, Icarus Verilog 13 (with ngspice's `ivlng` d_cosim library),
+OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under
+`$PDK_ROOT`. `.ci/run` checks for them, installs the Python packages and runs `make test`. Only a
+`SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
-## Ports
-
-| Port | Direction | Level | Notes |
-|---|---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V | |
-| RFP, RFN | in | gate bias set on chip | 100 ohm differential source behind 20 pF DC blocks |
-| LOP, LON | in | 913 MHz square, 0.6 Vpp per side around 1.2 V | DC-coupled, 50 ohm per side |
-| IFP, IFN | out | common mode 0.69 VDD (1.25 V at tt) | rated load 1 pF per side and 50 kohm differential |
-| IBIAS | in | 20 uA sunk to VSS | every bias current is mirrored from it; draws no current while EN is low |
-| EN | in | CMOS | low is power-down and resets the logic |
-| CLK | in | 10 MHz | clocks the search and strobes the comparator |
-| TRIM[5:0], CMPEN, CMP | internal | CMOS | between the logic and the analog blocks |
-| DONE | out | CMOS | the search has finished |
-
-Two rules hold from the rising edge of EN until DONE rises:
-
-- The LO must already run at its final frequency and swing when EN rises. With the LO static the
-  quad stays in one state, the transconductor's own offset current reaches the IF as DC and is
-  trimmed in, and it turns into an error of the same size once the LO starts.
-- The RF input must be muted (for example by the receiver's antenna switch terminating RFP/RFN).
-  The comparator takes single samples, so an RF signal on the air at wake is trimmed in as if it
-  were offset. A residual of -80 dBm available (about 0.6 mV at the IF) is allowed, and the offset
-  bench runs with it.
+The ports and the rules for using the mixer (the LO running before EN rises, the RF muted until
+DONE, IBIAS drawing nothing in power-down) are in the datasheet.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the eight leaf cells, netlisted into build/netlists by `make netlists`; `cal_cells.py` types out the comparator and trim DAC schematics |
+| xschem/ | the eight leaf cells, drawn with wires and netlisted into build/netlists by `make netlists`; `cal_cells.py` types out the trim DAC schematic |
 | spice/ | `core.spice` (gm, quad and ifload as one cell) and `cesmix.spice`, hand-written, with estimated wire loads on the nets outside the core |
 | layout/ | `core.tcl`, the Magic script of the drawn core, and `plot.py`, which draws its picture |
-| rtl/ | `cesmix_cal.sv` and its d_cosim wrapper |
+| rtl/ | `cesmix_cal.sv`, its d_cosim wrapper, the behavioural analog model, the testbench, the reset test and `run.py`, which builds and runs both |
+| flow/ | the ORFS configuration and constraints of `cesmix_cal` and `run.py`, which runs the flow and reads its reports |
 | benches/ | one ngspice deck per bench, the post scripts that measure their records, the bench IBIAS mirror, and the crossings and mismatch runners |
-| model/ | measurement code (tone amplitudes, three-point and two-tone IIP3, wake and noise figures) |
+| model/ | the behavioural model, its fits and search, the model bench, `make twotone`, and the measurement code (tone amplitudes, three-point and two-tone IIP3, wake and noise figures) |
 | signoff/ | `cesmix.toml` (the whole mixer), `core.toml` (the drawn core), the copied locked limits, and `pending` |
-| doc/ | the design review table, notes on design failures, and the layout plot |
-| tests/ | pytest tests of the measurement code; `cases/` holds hand-typed netlists, `faults/` the planted faults' patches |
+| doc/ | the datasheet and its plots with `plots.py`, which draws them, the design review table, and notes on design failures |
+| tests/ | pytest tests of the measurement code, the model and the logic scripts; `cases/` holds hand-typed netlists and an Icarus bench of the search, `faults/` the planted faults' patches |

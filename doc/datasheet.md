@@ -1,0 +1,310 @@
+# Cesmix datasheet
+
+Cesmix is a double-balanced active downconversion mixer for a duty-cycled 915 MHz receiver in
+SKY130. It takes the RF from a 100 ohm differential source, mixes it with a 913 MHz low-side LO
+and gives a 2 MHz IF with 12 to 15 dB of voltage conversion gain over the corners. Every time EN
+rises, the mixer powers up from zero current and trims its own IF offset with a 6-bit
+successive-approximation search, and it is calibrated about 1.1 us after EN.
+
+## Design
+
+The RF drives a degenerated common-source pair (96/0.15 um per side) straight from the pins, with
+1.5 mA sinks and 129 ohm between the sources. Its gates are biased from a replica through 2 kohm,
+so with the off-chip 20 pF DC blocks they settle with a 40 ns time constant after each wake. An
+NMOS quad of four 60/0.15 um switches, drawn common-centroid, commutates the pair's current at the
+LO, driven by a DC-coupled CML buffer. Each IF output has a 1.44 kohm poly load to VDD beside a
+PMOS source that carries about three quarters of the quad current, and a common-mode loop holds
+the IF at 0.69 VDD.
+
+A 6-bit binary current DAC steers unit sinks between IFP and IFN in steps of about 1.85 mV at the
+IF and spans about 58 mV either way around mid code. A preamplifier and a StrongARM comparator
+sample the IF offset on the falling clock edge, and the search logic `cesmix_cal` decides one bit
+per clock period. While CMPEN is high, a half-step sink on IFN centres the one-sided result of the
+search. After DONE the comparator is off and the code holds until EN falls.
+
+Every bias current is mirrored from IBIAS. While EN is low, the IBIAS pin is switched open, the
+mirror gates are held at VSS and the logic is reset, so no block draws current.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | -40 to 85 C |
+| RFP, RFN | in | gate bias set on chip | 100 ohm differential source behind 20 pF DC blocks |
+| LOP, LON | in | 913 MHz square, 0.6 Vpp per side around 1.2 V, 100 ps edges | DC-coupled, 50 ohm per side |
+| IFP, IFN | out | common mode 0.69 VDD | rated load 1 pF per side and 50 kohm differential |
+| IBIAS | in | 20 uA sunk to VSS | draws no current while EN is low |
+| EN | in | CMOS, asynchronous | low is power-down and resets the logic |
+| CLK | in | 10 MHz, 1 ns edges | clocks the search and strobes the comparator |
+| DONE | out | CMOS | high once the search has finished |
+
+TRIM[5:0], CMPEN and CMP run between the logic and the analog blocks and are not pins of the
+mixer.
+
+These rules hold for every use:
+
+- The LO must run at its final frequency and swing before EN rises. With the LO static the quad
+  stays in one state, and the transconductor's own offset current reaches the IF as DC, is trimmed
+  in, and becomes an error of the same size once the LO starts.
+- The RF input must be muted from the rising edge of EN until DONE rises, for example by the
+  receiver's antenna switch terminating RFP/RFN. The comparator takes single samples, so a signal
+  at wake is trimmed in as if it were offset. A residual of -80 dBm available (about 0.6 mV at the
+  IF) is allowed, and the offset bench runs with it.
+- IBIAS draws nothing while EN is low, so the receiver's bias reference can keep running in
+  power-down without adding to the power-down current.
+
+## Calibration timing
+
+| Step | Clock edges after EN | Time after EN |
+|---|---|---|
+| EN through the two-flop synchroniser | 1st and 2nd | |
+| CMPEN high, settling wait | 3rd to 5th | |
+| trial bit 5 set | 5th | |
+| first strobe | falling edge after the 5th | 450 ns at the earliest |
+| IF common mode within 10 mV of its calibrated value | | before the first strobe (row `startup`) |
+| bits 5 to 1 kept or dropped, next trial bit set | 6th to 10th | |
+| bit 0 kept or dropped, DONE high, CMPEN low | 11th | about 1.1 us at the latest |
+
+EN falling at any point returns the logic to reset at once, and the next rising edge runs a whole
+new search.
+
+## Performance
+
+Every deck that reaches the core runs on its capacitance-only extraction, with lobuf, bias, cmfbamp,
+trimdac and comparator as schematics with estimated wire loads. Each figure is the worst over the
+corners that its row names (tt, ss_cold and ff_hot unless marked) and, for the offset rows, over 12
+fixed-seed mismatch samples at tt. Source says whether a figure comes from the extracted core, the
+schematic or the model. The circuit rows are from the `signoff run` of `.ci/run` in a clean clone of
+commit db76b22, whose circuits are those of this datasheet (the schematics were since redrawn with
+wires, and netgen found every netlist unchanged). The model and logic rows are from `signoff sim`
+runs named in their own sections.
+
+| Row | Limit | Figure | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| conversion gain | at least 8 dB | 12.37 dB | ff_hot | extracted | conversion |
+| IIP3, three-point estimate | at least -6 dBm | +3.43 dBm | ff_hot | extracted | conversion |
+| SSB noise figure (estimate from .noise) | at most 18 dB | 16.12 dB | ss_cold | extracted | noise |
+| IF offset after trim | at most 8 mV | 2.07 mV | tt, sample 8 | extracted | offset |
+| final code inside the DAC | at least 1 code | 25 codes | tt, sample 2 | extracted | offset |
+| enable to calibrated IF | at most 1500 ns | 1099.3 ns | every corner | extracted | wake |
+| enable to IF common mode within 10 mV | at most 450 ns | 292.4 ns | ss_cold | extracted | wake |
+| gain of the whole circuit after calibration, tt | at least 8 dB | 13.78 dB | tt | extracted | wake |
+| gain of the whole circuit after calibration | at least 8 dB | 12.38 dB | ff_hot | extracted | wake |
+| supply current | at most 9 mA | 5.21 mA | tt | extracted | wake |
+| power-down current | at most 5 uA | 0.63 uA | ff_hot | extracted | powerdown |
+| CMFB phase margin | at least 45 deg | 68.7 deg | ss_cold | extracted | cmfb |
+| model against transistors | at most 1 dB | 0.129 dB | ss_cold | model and extracted | model |
+| model's conversion gain (our own row) | at least 8 dB | 12.49 dB | ff_hot | model | model |
+| RTL testbench | 0 failures | 0 | none | Icarus | rtl |
+| reset test | 0 unknown outputs | 0 | none | Icarus | rtl |
+| flow violations | 0 | 0 | slow and fast Liberty | flow's routed layout | flow |
+| setup slack | at least 0 ns | 26.53 ns | ss_100C_1v60 | flow's routed layout | flow |
+| hold slack | at least 0 ns | 0.177 ns | ff_n40C_1v95 | flow's routed layout | flow |
+| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.37 dB | ff_hot | extracted | conversion of the core |
+| two-tone IIP3 (stretch) | at least -4 dBm | -0.87 dBm | tt | extracted | twotone |
+| SSB noise figure (stretch) | at most 14 dB | 16.12 dB, missed | ss_cold | extracted | noise |
+| IF offset before trim (stretch) | at most 8 mV | 11.43 mV, missed | tt, sample 2 | extracted | offset |
+
+All four planted faults are caught. With the comparator inputs crossed in `cesmix`, `wake_time`
+reads the record's length (2347.5 ns) at every corner with the search at a rail (CI at db76b22).
+With one quad drain drawn to the wrong IF output, LVS of the core fails (same run). With the NB copy
+mirror of the bias cell at a tenth of its width, `model_gain` reads -0.80 to 5.55 dB over the
+corners (`signoff run --only faults` on a copy of the configuration holding that fault alone, on the
+tree of commit 0193fa1). With the logic keeping the trial bit on CMP low, the RTL testbench reports
+157 failures (`signoff sim signoff/cesmix.toml rtl` on a patched copy of the logic of commit
+5c42958).
+
+The benches print more than their rows. Per corner, from the same CI run unless marked `sim`
+(`signoff sim signoff/cesmix.toml BENCH --corner C --samples 0` in that clone, for the corners that
+no row asks of that bench):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| conversion gain, dB | 13.77 | 14.76 | 12.37 |
+| gain with each IF output displaced by a DC current, dB | 13.64 (0.142 V) | 14.60 (0.160 V) | 12.26 (0.120 V) |
+| three-point IIP3, dBm (gate offset read back within 0.1%) | +3.69 | +3.52 | +3.43 |
+| two-tone IIP3 at -30 dBm per tone, dBm | -0.87 | -1.30 (sim) | -0.43 (sim) |
+| SSB noise figure, dB | 15.48 | 16.12 | 14.93 |
+| IF common mode, V | 1.249 | 1.178 | 1.317 |
+| CMFB phase margin, deg, and unity-gain frequency, MHz | 71.7, 6.4 | 68.7, 7.1 | 74.6, 5.7 |
+| wake: enable to calibrated IF, ns, and clock edges to DONE | 1099.3, 11 | 1099.3, 11 | 1099.3, 11 |
+| wake: IF common mode within 10 mV, ns | 285.9 | 292.4 | 259.6 |
+| wake: gain after calibration, dB, and final code | 13.78, 32 | 14.76, 32 | 12.38, 32 |
+| supply current, mA | 5.21 | 5.07 | 5.30 |
+| offset after trim without mismatch, mV | | 0.26 (sim) | 0.22 (sim) |
+| power-down current, uA | 0.0059 (sim) | 0.0003 (sim) | 0.63 |
+
+At tt the output noise is shared between the current sinks (30%), the PMOS load sources (26%),
+the gm pair (16%), the degeneration (12%), the source (7%), the switches (5%), the trim DAC (2%)
+and the load resistors (2%).
+
+The power-down figure is the current into VDD plus the current that the bench's IBIAS mirror
+delivers into the pin, with the logic in d_cosim. The logic's own leakage from the flow's power
+report is given beside it and not added: 67.9 nW at ff_n40C_1v95, the flow's fast corner, and 1.27
+uW (about 0.67 uA from 1.89 V) at ff_100C_1v95, which is hotter and higher in supply than ff_hot, on
+the same routed netlist with OpenSTA's default switching probabilities.
+
+## Model
+
+The behavioural model is fitted at every corner to runs of the extracted core with its real
+neighbours (a DC sweep of the RF gate voltage with the IF held by sources, a sweep of the quad's
+steering, an .ac at 915 MHz against 1 kHz with the quad held, an .ac and a current sweep of the
+IF load, and a short lobuf transient). The conversion gain is (2/pi) c1 R_L with the terms below
+added in dB, where R_L is the IF load with the quad held in one state.
+
+These are from `signoff sim signoff/cesmix.toml model --corner C` on a tree whose model, benches
+and circuits are those of commit ad2cd31 (the model, and the bench's own transistor conversion on
+the extracted core with lobuf, bias and cmfbamp). One corner takes about 2 min 12 s of one thread.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| conversion gain, model, dB | 13.91 | 14.91 | 12.49 |
+| conversion gain, the bench's transistor run, dB | 13.79 | 14.78 | 12.38 |
+| model against transistors, dB | 0.117 | 0.129 | 0.105 |
+| (2/pi) c1 R_L, dB | 14.76 | 15.51 | 13.72 |
+| input network, dB | -0.28 | -0.26 | -0.31 |
+| gm curvature at 10 mV EMF, dB | -0.0004 | -0.0003 | -0.0004 |
+| RF term at DP/DN, dB | +0.15 | +0.20 | +0.11 |
+| switching slope, dB | -0.04 | -0.04 | -0.08 |
+| load (LO-averaged conductance and pole against R_L), dB | -0.68 | -0.51 | -0.95 |
+| c1, mS | 3.576 | 3.534 | 3.644 |
+| c3, mA/V^3 | -2.254 | -1.987 | -2.501 |
+| switching slope Vs, V | 0.191 | 0.188 | 0.214 |
+| LO amplitude (LOBP - LOBN), V | 0.771 | 0.826 | 0.696 |
+| R_L,eff, ohm, and IF pole, MHz | 2226, 34.5 | 2506, 28.5 | 1876, 43.9 |
+
+The RF term reads as a small gain at every corner, where a loss of 0.3 to 1 dB was expected from
+the DP/DN capacitance. We take it to come from the capacitance at the transconductor's sources,
+which the same .ac holds and which bypasses part of the degeneration at the RF. No run has
+separated the two. The load term is the larger one, because IFP and IFN are joined through the
+switches while the LO crosses.
+
+`make twotone` runs the long records on the model. It fits the model at each corner through the
+model bench, then runs the two-tone records over input level, the SFDR and the trim statistics over
+2000 fixed seeds. This table is from its run on the same tree, which took 6 min 52 s. Every figure
+comes from the model.
+
+| Figure (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| two-tone IIP3 at -30 dBm per tone, dBm | -0.44 | -0.93 | -0.04 |
+| IIP3 of the transconductor alone (c1 and c3), dBm | +4.50 | +4.98 | +4.17 |
+| IM3 at -30 dBm per tone, 1 and 4 MHz, dBc | -59.1 | -58.1 | -59.9 |
+| input-referred noise in pi/2 of the IF pole, dBm | -81.2 | -81.3 | -80.7 |
+| SFDR, dB | 53.8 | 53.6 | 53.8 |
+| offset before trim, rms of 2000 seeds, mV | 5.02 | 5.42 | 4.57 |
+| offset after trim, rms and worst of 2000 seeds, mV | 1.19, 3.81 | 1.21, 4.09 | 1.17, 4.05 |
+| seeds above 8 mV after trim | 0 | 0 | 0 |
+| least code margin over 2000 seeds | 19 | 18 | 20 |
+
+Over input levels from -60 to -20 dBm per tone, the IM3 rises 20 dB per 10 dB and the two-tone
+IIP3 stays within 0.03 dB of its value at -60 dBm. At -10 dBm it moves by up to +0.31 dB, where the
+cubic fitted to the IF loads over plus or minus 130 uA understates their compression. The model's
+two-tone intercept comes within 0.5 dB of the transistor twotone bench at tt only because it holds
+the IF loads' compression, which the three-point estimate cannot see.
+
+Four inputs of these records are typed in, not fitted. The SSB noise figure is the noise bench's
+figure of CI at db76b22. The pre-trim offset spread is the rms of the untrimmed samples of
+`make mismatch` at 510dd9b (at tt, the rms of both corners' 24 samples, since no tt set is
+recorded). The comparator's spread referred to the IF is the rms of that run's trimmed samples
+less the half-step quantisation, so it lumps the comparator, DNL, kickback and the chopped gm
+offset together. The DAC step is 1.85 mV at every corner, from the design note "Trim step smaller
+than planned" (schematic, tt). No IF channel bandwidth is specified, so the SFDR takes pi/2 of the
+model's IF pole as the noise bandwidth.
+
+## Logic
+
+| Figure | Result |
+|---|---|
+| RTL testbench failures | 0 of 7551 checks |
+| unknown output samples in the reset test | 0 of 4602 |
+| flow violations (routing DRC, antenna, max slew, capacitance and fanout) | 0 |
+| worst setup slack | 26.529 ns at ss_100C_1v60 (28.527 ns at ff_n40C_1v95) |
+| worst hold slack | 0.177 ns at ff_n40C_1v95 (0.785 ns at ss_100C_1v60) |
+| cells without well taps, and their area | 81 (20 flops), 1027.2 um² |
+
+These are from `signoff sim signoff/cesmix.toml rtl` and `... flow` at commit 5c42958, which run
+once with no analog corner (the flow took 59 s). The first two rows come from Icarus with the
+behavioural model of the analog, the others from the flow's routed layout with its own extraction.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+that the locked corners leave out. This run was at commit 510dd9b, with no uncommitted changes,
+on the extracted core. Every row holds there. The stretch noise figure is missed at all three, as
+at the corners.
+
+| Figure | ss, 1.71 V, -40 C, low passives | ff, 1.71 V, 85 C | ff, 1.89 V, 85 C, high passives |
+|---|---|---|---|
+| conversion gain, dB | 14.02 | 12.60 | 13.15 |
+| three-point IIP3, dBm | +1.98 | +4.76 | +4.70 |
+| SSB noise figure, dB | 14.80 | 15.78 | 16.15 |
+| CMFB phase margin, deg, and unity-gain frequency, MHz | 73.6, 6.7 | 73.0, 5.7 | 70.2, 6.0 |
+| wake: enable to calibrated IF, ns | 1099.3 | 1099.3 | 1099.3 |
+| wake: IF common mode settled within 10 mV, ns | 273.8 | 291.4 | 279.3 |
+| wake: gain after calibration, dB, and final code | 14.02, 32 | 12.61, 32 | 13.15, 32 |
+| supply current, mA | 5.03 | 5.21 | 5.34 |
+| power-down current, uA | 0.0003 | 0.455 | 0.634 |
+
+## Mismatch
+
+`make mismatch` runs the offset bench's 12 fixed-seed samples at ss_cold and ff_hot. This run was
+at commit 510dd9b, with no uncommitted changes, on the extracted core. Every trimmed offset is
+within 8 mV (worst 2.62 mV, ff_hot sample 6) and every final code is at least 25 codes inside the
+DAC. Before trim, three samples are above the stretch row's 8 mV (ss_cold samples 2 and 8,
+ff_hot sample 2). The extraction changes the draw of each sample, so these samples are not those
+of the schematic run.
+
+| Sample | ss_cold trimmed, mV | ss_cold untrimmed, mV | ss_cold code margin | ff_hot trimmed, mV | ff_hot untrimmed, mV | ff_hot code margin |
+|---|---|---|---|---|---|---|
+| 1 | 1.126 | 3.719 | 30 | 0.239 | 0.747 | 31 |
+| 2 | 0.572 | 12.614 | 25 | 0.101 | 10.322 | 25 |
+| 3 | 0.819 | 2.253 | 30 | 0.533 | 2.130 | 30 |
+| 4 | 0.695 | 0.206 | 31 | 1.061 | 1.730 | 31 |
+| 5 | 1.853 | 5.311 | 28 | 1.220 | 6.732 | 27 |
+| 6 | 2.030 | 2.602 | 31 | 2.618 | 1.397 | 31 |
+| 7 | 0.244 | 6.579 | 28 | 0.433 | 2.130 | 30 |
+| 8 | 1.885 | 8.311 | 26 | 1.674 | 7.254 | 26 |
+| 9 | 0.619 | 6.051 | 28 | 0.046 | 5.885 | 28 |
+| 10 | 1.454 | 0.196 | 31 | 0.013 | 0.522 | 31 |
+| 11 | 0.191 | 0.717 | 31 | 1.499 | 1.995 | 31 |
+| 12 | 0.724 | 0.185 | 31 | 0.829 | 0.337 | 31 |
+
+## Curves
+
+![Two-tone spectrum](twotone_spectrum.png)
+
+The differential IF of the twotone bench at tt (transistors, extracted core) over its 1 us
+record, with two tones of -30 dBm available each. The IM3 products at 1 and 4 MHz sit 58 dB
+below the tones.
+
+![Noise contributions](noise_shares.png)
+
+The share of each group of noise generators in the output noise at 2 MHz, from the noise bench at
+tt (an estimate from .noise with the quad held at each LO state).
+
+![Wake](wake.png)
+
+A wake at tt with no mismatch, EN just after a clock edge. The IF common mode starts at VDD,
+dips while the sinks turn on ahead of the PMOS sources, and is back within 10 mV by 286 ns. The
+search starts from mid code at the 5th clock edge, and DONE rises on the 11th. The RF tone is
+switched on 1.3 us into the record.
+
+![Drawn core](core_layout.png)
+
+The drawn core (gm, quad and IF load, 21,057 um²), from the GDS that `make layout` writes.
+
+The spectrum, noise and wake plots are drawn by `doc/plots.py` from the records that the record
+targets of `make datasheet` kept from the tt runs of twotone, noise and wake at commit 0193fa1
+(extracted core). The noise figure of that run is 15.48 dB and the wake's figures equal those of the table
+above.
+
+## Not met
+
+- The stretch SSB noise figure of 14 dB is missed at every corner (16.12 dB at ss_cold, 14.93 dB
+  at ff_hot). The current sinks and the PMOS load sources give over half of the output noise, and
+  both would have to be halved.
+- The stretch row on the offset before trim (8 mV) is missed by one of the 12 tt samples in CI
+  (11.43 mV, sample 2) and by three of the 24 samples of `make mismatch`. The trimmed offset holds
+  in every sample.
+- Not run: density and antenna checks of the core, wire resistance in its extraction, KLayout DRC
+  and LVS of the flow's GDS, and any layout of lobuf, bias, cmfbamp, trimdac and comparator.
