@@ -66,7 +66,7 @@ kit's device generators and joins them with rectangles and vias. The matching fo
 
 `layout/plot.py` draws the picture above from the GDS that `make layout` writes. The core takes
 21,057 um² and the extraction adds 1,654 fF of wiring capacitance, both as printed by the
-`signoff run signoff/core.toml` of the CI run at db76b22.
+`signoff run signoff/core.toml` of the CI run at 3886977.
 
 What the layout leaves open:
 
@@ -136,17 +136,20 @@ is the harder case for setup. No KLayout DRC or LVS is run on the flow's GDS.
 and run, the figures of each bench by corner, the model's figures, the crossings and mismatch
 records, and the main curves.
 
-The last `.ci/run` recorded here, in a clean clone of commit db76b22 beside the shared lock with an
-empty HOME, took 1725 s of wall time on 8 cores, 75 s under the 30 minute aim: 1267 s for the
-mixer's rows and 445 s for the crossed-comparator fault, whose three wake runs come after the
-rows. Since then the model bench (about 2 min 12 s of one thread at each corner), the logic's
-testbench and flow (about 1 minute) and two planted faults have been added.
+The last `.ci/run`, in a clean clone of commit 3886977 beside the shared lock with an empty HOME,
+ended in SIGNOFF PASS for both configurations, with every row met, the stretch two-tone row met, the
+two other stretch rows missed and all four planted faults caught. It took 2279 s of wall time on 8
+cores, over the 30 minute aim. The mixer's rows took 1341 s and its faults 919 s. Most of the fault
+time is the crossed-comparator fault, whose ff_hot wake started only after its tt and ss_cold wakes
+had finished, so that one 2.4 us wake ran alone for about 450 s at the end. The core's configuration
+spent 476 s of its one core on its conversion row.
 
 ### Not met or not built
 
 `signoff/pending` lists every figure that is not met and every part of the specification that is
 not built, and CI prints it. The stretch noise figure and the stretch offset before trim are
-missed. The comparator's PB port reaches no device and stays until its instance line changes.
+missed, and CI takes longer than its 30 minute aim. The comparator's PB port reaches no device and
+stays until its instance line changes.
 
 ## Running it
 

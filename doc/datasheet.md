@@ -74,15 +74,14 @@ Every deck that reaches the core runs on its capacitance-only extraction, with l
 trimdac and comparator as schematics with estimated wire loads. Each figure is the worst over the
 corners that its row names (tt, ss_cold and ff_hot unless marked) and, for the offset rows, over 12
 fixed-seed mismatch samples at tt. Source says whether a figure comes from the extracted core, the
-schematic or the model. The circuit rows are from the `signoff run` of `.ci/run` in a clean clone of
-commit db76b22, whose circuits are those of this datasheet (the schematics were since redrawn with
-wires, and netgen found every netlist unchanged). The model and logic rows are from `signoff sim`
-runs named in their own sections.
+schematic or the model. The figures are from the `signoff run` of `.ci/run` in a clean clone of
+commit 3886977 beside the shared lock, with an empty HOME, which ended in SIGNOFF PASS for both
+configurations.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | conversion gain | at least 8 dB | 12.37 dB | ff_hot | extracted | conversion |
-| IIP3, three-point estimate | at least -6 dBm | +3.43 dBm | ff_hot | extracted | conversion |
+| IIP3, three-point estimate | at least -6 dBm | +3.45 dBm | ff_hot | extracted | conversion |
 | SSB noise figure (estimate from .noise) | at most 18 dB | 16.12 dB | ss_cold | extracted | noise |
 | IF offset after trim | at most 8 mV | 2.07 mV | tt, sample 8 | extracted | offset |
 | final code inside the DAC | at least 1 code | 25 codes | tt, sample 2 | extracted | offset |
@@ -105,24 +104,25 @@ runs named in their own sections.
 | SSB noise figure (stretch) | at most 14 dB | 16.12 dB, missed | ss_cold | extracted | noise |
 | IF offset before trim (stretch) | at most 8 mV | 11.43 mV, missed | tt, sample 2 | extracted | offset |
 
-All four planted faults are caught. With the comparator inputs crossed in `cesmix`, `wake_time`
-reads the record's length (2347.5 ns) at every corner with the search at a rail (CI at db76b22).
-With one quad drain drawn to the wrong IF output, LVS of the core fails (same run). With the NB copy
-mirror of the bias cell at a tenth of its width, `model_gain` reads -0.80 to 5.55 dB over the
-corners (`signoff run --only faults` on a copy of the configuration holding that fault alone, on the
-tree of commit 0193fa1). With the logic keeping the trial bit on CMP low, the RTL testbench reports
-157 failures (`signoff sim signoff/cesmix.toml rtl` on a patched copy of the logic of commit
-5c42958).
+All four planted faults are caught in the same run. With the comparator inputs crossed in `cesmix`,
+`wake_time` reads the record's length (2347.5 ns) at every corner, with the search at code 0 and 53
+to 62 mV left. With one quad drain drawn to the wrong IF output, LVS of the core fails. With the NB
+copy mirror of the bias cell at a tenth of its width, the model's c1 falls to 1.38 to 1.53 mS over
+the corners (3.53 to 3.64 mS without the fault), `model_gain` reads -0.80 to 5.55 dB over the
+corners, while the model still agrees with its own transistor run within 0.21 dB. With the logic
+keeping the trial bit on CMP low, the RTL testbench reports 157 failures.
 
 The benches print more than their rows. Per corner, from the same CI run unless marked `sim`
-(`signoff sim signoff/cesmix.toml BENCH --corner C --samples 0` in that clone, for the corners that
-no row asks of that bench):
+(`signoff sim signoff/cesmix.toml BENCH --corner C --samples 0` in a clean clone of commit db76b22,
+for the corners that no row asks of that bench). Those runs came before the schematics were redrawn
+with wires. netgen matches the netlists of then and now, and where CI at both commits gives a
+figure, the two differ by at most 0.02 (the three-point IIP3 at ss_cold and ff_hot).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | conversion gain, dB | 13.77 | 14.76 | 12.37 |
 | gain with each IF output displaced by a DC current, dB | 13.64 (0.142 V) | 14.60 (0.160 V) | 12.26 (0.120 V) |
-| three-point IIP3, dBm (gate offset read back within 0.1%) | +3.69 | +3.52 | +3.43 |
+| three-point IIP3, dBm (gate offset read back within 0.1%) | +3.69 | +3.51 | +3.45 |
 | two-tone IIP3 at -30 dBm per tone, dBm | -0.87 | -1.30 (sim) | -0.43 (sim) |
 | SSB noise figure, dB | 15.48 | 16.12 | 14.93 |
 | IF common mode, V | 1.249 | 1.178 | 1.317 |
@@ -152,9 +152,9 @@ steering, an .ac at 915 MHz against 1 kHz with the quad held, an .ac and a curre
 IF load, and a short lobuf transient). The conversion gain is (2/pi) c1 R_L with the terms below
 added in dB, where R_L is the IF load with the quad held in one state.
 
-These are from `signoff sim signoff/cesmix.toml model --corner C` on a tree whose model, benches
-and circuits are those of commit ad2cd31 (the model, and the bench's own transistor conversion on
-the extracted core with lobuf, bias and cmfbamp). One corner takes about 2 min 12 s of one thread.
+These are from the model bench in the same CI run (the model, and the bench's own transistor
+conversion on the extracted core with lobuf, bias and cmfbamp). One corner takes about 2 min 12 s of
+one thread.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -181,8 +181,9 @@ switches while the LO crosses.
 
 `make twotone` runs the long records on the model. It fits the model at each corner through the
 model bench, then runs the two-tone records over input level, the SFDR and the trim statistics over
-2000 fixed seeds. This table is from its run on the same tree, which took 6 min 52 s. Every figure
-comes from the model.
+2000 fixed seeds. This table is from its run in a worktree whose model, benches and circuits are
+those of commit ad2cd31, which took 6 min 52 s, and whose model figures equal those above. Every
+figure comes from the model.
 
 | Figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -222,9 +223,9 @@ model's IF pole as the noise bandwidth.
 | worst hold slack | 0.177 ns at ff_n40C_1v95 (0.785 ns at ss_100C_1v60) |
 | cells without well taps, and their area | 81 (20 flops), 1027.2 um² |
 
-These are from `signoff sim signoff/cesmix.toml rtl` and `... flow` at commit 5c42958, which run
-once with no analog corner (the flow took 59 s). The first two rows come from Icarus with the
-behavioural model of the analog, the others from the flow's routed layout with its own extraction.
+These are from the rtl and flow benches of the same CI run, which run once with no analog corner.
+The first two rows come from Icarus with the behavioural model of the analog, the others from the
+flow's routed layout with its own extraction.
 
 ## Crossings
 
@@ -271,6 +272,11 @@ of the schematic run.
 
 ## Curves
 
+![Conversion gain and IIP3 over the corners](gain_iip3.png)
+
+The conversion gain and three-point IIP3 of the conversion bench on the extracted core, with the
+model's gain beside the measured gain, from the CI run at 3886977.
+
 ![Two-tone spectrum](twotone_spectrum.png)
 
 The differential IF of the twotone bench at tt (transistors, extracted core) over its 1 us
@@ -306,5 +312,8 @@ above.
 - The stretch row on the offset before trim (8 mV) is missed by one of the 12 tt samples in CI
   (11.43 mV, sample 2) and by three of the 24 samples of `make mismatch`. The trimmed offset holds
   in every sample.
+- `.ci/run` took 2279 s at 3886977, over the specification's 30 minute aim. The rows took 1341 s
+  and the faults 919 s, most of it the crossed-comparator fault, whose ff_hot wake started only
+  after the other two corners had finished.
 - Not run: density and antenna checks of the core, wire resistance in its extraction, KLayout DRC
   and LVS of the flow's GDS, and any layout of lobuf, bias, cmfbamp, trimdac and comparator.
