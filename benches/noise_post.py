@@ -141,7 +141,9 @@ def main():
     print(f"crossing_fraction = {crossing_fraction:.4f}")
     for group in GROUPS:
         print(f"share_{group}_pct = {100 * grouped[group]:.2f}")
-    plot_record.keep("noise", groups=list(GROUPS), shares=[grouped[group] for group in GROUPS], nf_db=10 * math.log10(factor))
+    if plot_record.wanted():
+        plot_record.keep("noise", groups=list(GROUPS), shares=[grouped[group] for group in GROUPS],
+                         nf_db=10 * math.log10(factor))
 
 
 if __name__ == "__main__":

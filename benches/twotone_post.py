@@ -33,8 +33,9 @@ def main():
     print(f"iip3_dbm = {measure.worst_twotone_iip3_dbm(input_dbm, *fundamentals, *products):.2f}")
 
     # DATASHEET RECORD
-    times, values = measure.window(t, output, *WINDOW)
-    plot_record.keep("twotone", time=times, output=values, input_dbm=input_dbm)
+    if plot_record.wanted():
+        times, values = measure.window(t, output, *WINDOW)
+        plot_record.keep("twotone", time=times, output=values, input_dbm=input_dbm)
 
 
 if __name__ == "__main__":

@@ -62,10 +62,12 @@ def main():
 
     # DATASHEET RECORD
     # Every 25th point (0.5 ns) is plenty for the plot, and the offset goes as its LO-period means.
-    bits = sum((record[name] > vdd / 2).astype(int) << (5 - index) for index, name in enumerate(codes))
-    ends, means = measure.period_means(t, difference, t[0], t[-1], 1 / LO)
-    plot_record.keep("wake", time=t[::25], common=common[::25], code=bits[::25], done=record["v(done)"][::25] > vdd / 2,
-                     enable=enable, tone_start=TONE_START, period_ends=ends, offset=means)
+    if plot_record.wanted():
+        bits = sum((record[name] > vdd / 2).astype(int) << (5 - index) for index, name in enumerate(codes))
+        ends, means = measure.period_means(t, difference, t[0], t[-1], 1 / LO)
+        plot_record.keep("wake", time=t[::25], common=common[::25], code=bits[::25],
+                         done=record["v(done)"][::25] > vdd / 2, enable=enable, tone_start=TONE_START,
+                         period_ends=ends, offset=means)
 
 
 if __name__ == "__main__":

@@ -79,7 +79,7 @@ def twotone_spectrum(records, path):
     axis.set_ylim(bottom=floor)
     low, high = (tone - LO for tone in TONES)
     for freq, label in ((low, "2 MHz"), (high, "3 MHz"), (2 * low - high, "IM3"), (2 * high - low, "IM3")):
-        axis.annotate(label, (freq / 1e6, 20 * np.log10(abs(measure.tone_amplitude(t, output, freq, t[0], t[-1])))),
+        axis.annotate(label, (freq / 1e6, level[np.argmin(np.abs(freqs - freq))]),
                       textcoords="offset points", xytext=(4, 4), fontsize=7)
     axis.set_xlabel("IF frequency (MHz)")
     axis.set_ylabel("differential IF (dBV peak)")

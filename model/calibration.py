@@ -49,7 +49,6 @@ def search(offset, step, comparator_offset=0.0):
             last = trial & 1
             trial >>= 1
             if last:
-                state, cmpen = "calibrated", False
                 return trim, edge, decisions
 
         # FALLING EDGE
