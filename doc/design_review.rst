@@ -201,3 +201,119 @@ from its record at tt and ss_cold, and R24 from the bias schematic.
      - high
      - No clamp on IBIAS. The IBIAS diode is switched out in power-down, so the pin draws nothing.
      - powerdown bench at ff_hot, counted as in R20
+
+Once the whole specification was built and signed off, the landed project was read again, this
+time with its extraction, operating points, benches and mutations of the measurement code run in
+scratch copies (R25 to R35). A last round read the plan's new sections for the quieter
+transconductor, the core's repairs, the block layouts, the model's inputs and the CPU budget, with
+one operating point of the split degeneration at ss_cold run in a scratch copy (R36 to R40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The quad's dummies sat in their own diffusions behind a substrate tie, 1.47 um from the
+       outer gates, and both outer fingers belonged to M1, whose extracted drain area was 3.1 um²
+       against 1.65 um² for the other switches.
+     - high
+     - The quad is one diffusion with two dummy gates at each end at its own pitch.
+     - ``make layout``; TESTS_R25
+   * - R26
+     - Via2 cuts on the DC paths carried their rating or more at 90 C: three cuts for 1.45 mA on
+       each DP/DN riser, two for 1.08 mA at the top of each IF riser, one for 0.45 mA at each R_L.
+     - high
+     - Every cut on a DC path carries at most half its rating at ff_hot, as arrays.
+     - TESTS_R26
+   * - R27
+     - About 180 ohm of gate resistance per side (12 um fingers contacted at one end) was in no
+       simulation, and cost about 1 dB of noise figure at tt on the schematic.
+     - high
+     - Gates contacted at both ends with shorter fingers, at most 10 ohm per side by calculation.
+     - COVER_R27
+   * - R28
+     - Each LO riser crossed only its own side's DP and IF tracks, so LOBP coupled 1.74 fF to DP
+       and 1.08 fF to DN.
+     - medium
+     - The DP/DN and IF tracks run past both LO risers.
+     - ``make layout`` prints the eight couplings; COVER_R28
+   * - R29
+     - ``make twotone`` typed in the noise figure, the pre-trim and comparator spreads and the DAC
+       step, so a gain three times too low left its trim statistics bit for bit the same.
+     - high
+     - Every circuit figure of ``make twotone`` comes from runs at the corner it models.
+     - TESTS_R29
+   * - R30
+     - The trim statistics could not show a wrong decision or a missing code, since the
+       comparator's offset was static and the DAC ideal.
+     - medium
+     - Per-decision comparator noise apart from its offset, the DAC's simulated code table, and
+       the tail beyond the simulated samples labelled as an extrapolation.
+     - TESTS_R30
+   * - R31
+     - SFDR was taken in pi/2 of the IF pole (about 54 MHz), not in a channel, and no test caught
+       a doubled pole.
+     - medium
+     - SFDR in a 1 MHz channel about the IF.
+     - TESTS_R31
+   * - R32
+     - Mutations of the gain terms, the IM3 bins, the bench's factor 2, the record reader's NaN
+       check and ``corner_results`` survived the tests.
+     - medium
+     - New tests, each run once against its mutation in a scratch copy.
+     - TESTS_R32
+   * - R33
+     - A missing reset stopped the reset test at its own guard, so neither ``failures`` nor
+       ``unknown_outputs`` was printed.
+     - medium
+     - Each logic bench prints its counts before any guard can stop it.
+     - TESTS_R33
+   * - R34
+     - A slack of -0.4 ps printed as -0.000 and passed.
+     - low
+     - Slacks are printed unrounded.
+     - TESTS_R34
+   * - R35
+     - CI took 2279 s of wall time on 8 cores and about 14,500 s of CPU.
+     - high
+     - Records cut to the windows they read, and the crossed-comparator fault aimed at a short
+       bench of the search's first decisions.
+     - ``.ci/run`` prints its wall time and CPU sum; COVER_R35
+   * - R36
+     - Once the bias cell is drawn, a fault planted in ``bias.sch`` alone changes nothing that is
+       simulated.
+     - high
+     - The slip is planted in the schematic and the layout script together, with a build that
+       redraws the GDS.
+     - not built yet: the bias cell is still a schematic, and the ``gm_mirror`` fault is planted
+       in ``bias.sch``, which is what is simulated
+   * - R37
+     - The first CPU budget of 9,000 s could not be reached with the named levers, and a seventh
+       of the cores for every configuration would start about 43 threads on 8 cores.
+     - medium
+     - The budget is 1,800 s of wall time and 11,000 s of CPU, with fixed ``-j`` shares that sum
+       to ``nproc``.
+     - ``.ci/run``; the README's table of each bench's CPU
+   * - R38
+     - A DC-gain row of the CMFB amplifier cannot fail on halved diode loads.
+     - medium
+     - The row is the transconductance from CMS to the PG current, in a band.
+     - not built yet: the CMFB amplifier is not drawn and has no row of its own
+   * - R39
+     - The quad's end dummies tied off as the sinks' are would fail LVS, since the quad's outer
+       stripes are IF nets.
+     - medium
+     - Two dummies at each end in the same diffusion, declared in ``quad.sch`` and matched by LVS.
+     - LVS of the core; TESTS_R25
+   * - R40
+     - The lock gained ``blocks.limits.toml``, which the project had not copied, so both
+       configurations failed their lock check.
+     - medium
+     - The file is copied into ``signoff/``. No configuration includes it yet, which the lock
+       accepts.
+     - ``signoff run`` of both configurations

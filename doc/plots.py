@@ -106,7 +106,8 @@ def noise_shares(records, path):
 def wake(records, path):
     record = load(records, "wake")
     enable = float(record["enable"])
-    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5.6, 5.0), sharex=True)
+    figure, (top, middle, flag, bottom) = plt.subplots(4, 1, figsize=(5.6, 6.0), sharex=True,
+                                                       gridspec_kw={"height_ratios": [3, 3, 1, 3]})
     top.plot((record["period_ends"] - enable) * 1e9, record["offset"] * 1e3)
     top.axhline(8, color="k", linestyle="--", linewidth=1)
     top.axhline(-8, color="k", linestyle="--", linewidth=1)
@@ -118,13 +119,14 @@ def wake(records, path):
     top.set_title("wake at tt, no mismatch; IF as its mean over each LO period", fontsize=9)
     time = (record["time"] - enable) * 1e9
     middle.step(time, record["code"], where="post")
-    middle.plot(time, 63 * record["done"], color="tab:red", linewidth=1, label="DONE")
     middle.set_ylabel("trim code")
-    middle.legend(fontsize=7, loc="lower right")
+    flag.plot(time, record["done"], color="tab:red", linewidth=1)
+    flag.set_yticks([0, 1], ["low", "high"])
+    flag.set_ylabel("DONE")
     bottom.plot(time, record["common"])
     bottom.set_ylabel("IF common mode (V)")
     bottom.set_xlabel("time after EN (ns)")
-    for axis in (top, middle, bottom):
+    for axis in (top, middle, flag, bottom):
         axis.grid(alpha=0.3)
     save(figure, path)
 
