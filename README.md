@@ -80,8 +80,9 @@ What the layout leaves open:
 ## Schematics
 
 The eight leaf cells in `xschem/` are drawn with wires. Signal flows left to right, VDD is at the
-top and VSS at the bottom, the differential halves are mirrored, and the size reason of each
-device stands beside it. gm, quad and ifload are placed as `layout/core.tcl` places them, so the
+top and VSS at the bottom, and the differential halves are mirrored. In six cells the size reason
+of each device stands beside it. In the comparator and the trim DAC it stands beside each group
+of devices that share one size (a latch pair, a row of unit sinks). gm, quad and ifload are placed as `layout/core.tcl` places them, so the
 schematic and the layout read alike. The larger cells are drawn as wired groups whose bias and
 control nets are joined by labels. The trim DAC is a regular array that `xschem/cal_cells.py`
 types out, and its output says so. The comparator is drawn by hand.

@@ -35,7 +35,7 @@ mirror gates are held at VSS and the logic is reset, so no block draws current.
 | IFP, IFN | out | common mode 0.69 VDD | rated load 1 pF per side and 50 kohm differential |
 | IBIAS | in | 20 uA sunk to VSS | draws no current while EN is low |
 | EN | in | CMOS, asynchronous | low is power-down and resets the logic |
-| CLK | in | 10 MHz, 1 ns edges | clocks the search and strobes the comparator |
+| CLK | in | 10 MHz, 50% duty cycle, 1 ns edges | clocks the search and strobes the comparator |
 | DONE | out | CMOS | high once the search has finished |
 
 TRIM[5:0], CMPEN and CMP run between the logic and the analog blocks and are not pins of the
@@ -225,7 +225,9 @@ model's IF pole as the noise bandwidth.
 
 These are from the rtl and flow benches of the same CI run, which run once with no analog corner.
 The first two rows come from Icarus with the behavioural model of the analog, the others from the
-flow's routed layout with its own extraction.
+flow's routed layout with its own extraction. Both Liberty corners read the same parasitics,
+because the platform has one typical RC extraction (its `rcx_patterns.rules` and layer RC table)
+and no slow or fast interconnect corner. The slacks therefore hold the cell corners only.
 
 ## Crossings
 
