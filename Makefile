@@ -38,12 +38,27 @@ iip3: setup all
 
 # LONG RECORDS ON THE MODEL
 # The model bench fits the model at each corner, then the two-tone sweep of input level, the SFDR
-# and the trim statistics run on it. The table goes to build/twotone.md.
+# and the trim statistics run on it. The table goes to build/twotone.md. Every circuit figure comes
+# from a record of runs at the same corner under build/model_inputs, written by make mismatch (the
+# offset samples) and make model-inputs (noise bench, comparator samples, forced DAC codes);
+# twotone stops at a corner whose record is missing.
 twotone: setup all
 	$(PYTHON) model/twotone.py
 
+# MODEL_JOBS caps the comparator samples run at once, and COMPARATOR_SAMPLES sets their number.
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+MODEL_JOBS ?= 2
+COMPARATOR_SAMPLES ?= 30
+
+.PHONY: model-inputs
+
+model-inputs: setup all
+	$(PYTHON) model/inputs.py --corners $(MODEL_CORNERS) --samples $(COMPARATOR_SAMPLES) --jobs $(MODEL_JOBS)
+
 # CROSSINGS AND MISMATCH, OUTSIDE CI
 # Tables go to build/crossings.md and build/mismatch.md. JOBS caps the simulations run at once.
+# make mismatch runs the offset rows' samples at every corner and leaves each corner's record for
+# make twotone; MISMATCH_SAMPLES (2 or more) runs fewer samples to try the path.
 JOBS ?= 3
 CROSSING_BENCHES ?= conversion cmfb noise powerdown wake
 
@@ -52,8 +67,11 @@ CROSSING_BENCHES ?= conversion cmfb noise powerdown wake
 crossings: setup all
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --jobs $(JOBS)
 
+MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
+MISMATCH_SAMPLES ?=
+
 mismatch: setup all
-	$(PYTHON) benches/mismatch.py --jobs $(JOBS)
+	$(PYTHON) benches/mismatch.py --jobs $(JOBS) --corners $(MISMATCH_CORNERS) $(if $(MISMATCH_SAMPLES),--samples $(MISMATCH_SAMPLES))
 
 # SIGN-OFF
 # Every configuration runs at once. The core's takes one core, since its layout checks and

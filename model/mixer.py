@@ -161,3 +161,14 @@ def noise_floor_dbm(noise_figure_db, bandwidth_hz):
 
 def sfdr_db(iip3_dbm, noise_dbm):
     return 2.0 / 3.0 * (iip3_dbm - noise_dbm)
+
+
+def if_noise_density(model, noise_figure_db):
+    """Differential IF noise density (V/sqrt(Hz)) that the SSB noise figure and the model's gain imply."""
+    kt = 1e-3 * 10 ** (KT_DBM_HZ / 10)
+    return math.sqrt(4 * kt * RS * 10 ** (noise_figure_db / 10)) * 10 ** (model.gain_db() / 20)
+
+
+def if_noise_rms(model, noise_figure_db):
+    """IF noise that one strobe of the comparator samples, in the noise bandwidth of the IF pole."""
+    return if_noise_density(model, noise_figure_db) * math.sqrt(math.pi / 2 * model.if_pole_hz())

@@ -79,7 +79,8 @@ def test_read_wrdata_columns(tmp_path):
     assert list(columns["v(ifn)"]) == [2.0, 2.5]
 
 
-@pytest.mark.parametrize("text", ["", " time v(ifp)\n 0 1.0\n 1e-9\n", " time v(ifp)\n 0 abc\n", " time v(x)\n 0 1\n"])
+@pytest.mark.parametrize("text", ["", " time v(ifp)\n 0 1.0\n 1e-9\n", " time v(ifp)\n 0 abc\n", " time v(x)\n 0 1\n",
+                                  " time v(ifp)\n 0 1.0\n 1e-9 nan\n", " time v(ifp)\n 0 inf\n 1e-9 1.0\n"])
 def test_read_wrdata_refuses_garbled_file(tmp_path, text):
     path = tmp_path / "record.txt"
     path.write_text(text)

@@ -1,12 +1,15 @@
+import importlib.util
+import json
 import math
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import calibration, fit, mixer
+from model import bench, calibration, fit, inputs, measure, mixer, twotone
 from model.bench import BenchError, read_prints, wire_loads
 from model.twotone import read_figures
 
@@ -296,14 +299,16 @@ def test_trimmed_offset_is_within_half_a_step():
 
 
 def test_trim_statistics_repeat_and_spread():
-    first = calibration.trim_statistics(5e-3, 1e-3, STEP, 200)
-    again = calibration.trim_statistics(5e-3, 1e-3, STEP, 200)
-    assert all(np.array_equal(a, b) for a, b in zip(first, again))
-    untrimmed, residual, codes = first
-    assert np.std(untrimmed) == pytest.approx(5e-3, rel=0.15)
-    assert np.sqrt(np.mean(residual**2)) == pytest.approx(math.sqrt(1e-6 + STEP**2 / 12), rel=0.15)
+    first = calibration.trim_statistics(5e-3, 0.0, 1e-3, STEP, 200)
+    again = calibration.trim_statistics(5e-3, 0.0, 1e-3, STEP, 200)
+    assert all(np.array_equal(first[name], again[name]) for name in first)
+    assert np.std(first["untrimmed"]) == pytest.approx(5e-3, rel=0.15)
+    assert np.sqrt(np.mean(first["residual"] ** 2)) == pytest.approx(math.sqrt(1e-6 + STEP**2 / 12), rel=0.15)
+    assert np.array_equal(first["codes"], first["quiet_codes"])
     with pytest.raises(ValueError):
-        calibration.trim_statistics(5e-3, 1e-3, 0.0, 10)
+        calibration.trim_statistics(5e-3, 0.0, 1e-3, 0.0, 10)
+    with pytest.raises(ValueError):
+        calibration.trim_statistics(5e-3, 0.0, 1e-3, STEP, 10, noise_sigma=math.nan)
 
 
 @pytest.mark.parametrize("values", [[3e-3, -5e-3], [-5e-3, 3e-3]])
@@ -334,3 +339,301 @@ def test_search_matches_the_rtl_in_icarus(tmp_path, offset_mv):
     code, edge, _ = calibration.search(offset_mv * 1e-3, STEP)
     assert int(words["code"]) == code
     assert int(words["edges"]) == edge
+
+
+# DAC TABLE, DECISION NOISE AND EXTRAPOLATION
+def test_uniform_dac_is_the_search_of_the_step():
+    table = calibration.Dac.uniform(STEP)
+    for offset in (10e-3, -20e-3, 2e-3, -0.4e-3):
+        assert calibration.search(offset, table) == calibration.search(offset, STEP)
+    assert table.low[31] == pytest.approx(STEP / 2) and table.low[32] == pytest.approx(-STEP / 2)
+    assert table.high[32] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_dac_table_from_the_sink_currents():
+    # code 0 sinks more from IFN, so the IF offset is positive: 2 uA through 2 kohm is 4 mV
+    currents = np.linspace(-2.0, 2.0, 64)
+    table = calibration.Dac.from_currents(currents, currents + 0.1, 2000.0)
+    assert table.low[0] == pytest.approx(4e-3)
+    assert table.low[63] == pytest.approx(-4e-3)
+    assert table.high[0] - table.low[0] == pytest.approx(-0.2e-3)
+    assert np.allclose(table.steps(), 4 / 63 * 2e-3)
+    with pytest.raises(ValueError):
+        calibration.Dac.from_currents(currents[:-1], currents[:-1], 2000.0)
+    with pytest.raises(ValueError):
+        calibration.Dac.from_currents(currents, currents, 0.0)
+
+
+def missing_code(code=40):
+    """A DAC whose code repeats the offset of the one below, so that code is lost and the next step doubles."""
+    table = calibration.Dac.uniform(STEP)
+    low, high = table.low.copy(), table.high.copy()
+    low[code], high[code] = low[code - 1], high[code - 1]
+    return calibration.Dac(low, high)
+
+
+def test_missing_dac_code_moves_the_statistics():
+    whole = calibration.trim_statistics(10e-3, 0.0, 0.0, calibration.Dac.uniform(STEP), 400)
+    broken = calibration.trim_statistics(10e-3, 0.0, 0.0, missing_code(), 400)
+    assert np.max(np.abs(whole["residual"])) <= STEP / 2 + 1e-12
+    assert np.max(np.abs(broken["residual"])) > 0.9 * STEP
+    assert np.sqrt(np.mean(broken["residual"] ** 2)) > np.sqrt(np.mean(whole["residual"] ** 2))
+
+
+def test_decision_noise_turns_codes_and_the_static_offset_does_not():
+    quiet = calibration.trim_statistics(5e-3, 0.5e-3, 1e-3, STEP, 300)
+    noisy = calibration.trim_statistics(5e-3, 0.5e-3, 1e-3, STEP, 300, noise_sigma=0.5e-3)
+    assert np.array_equal(quiet["codes"], quiet["quiet_codes"])
+    assert np.array_equal(noisy["quiet_codes"], quiet["codes"])
+    assert np.count_nonzero(noisy["codes"] != noisy["quiet_codes"]) > 10
+    assert np.array_equal(noisy["untrimmed"], quiet["untrimmed"])
+
+
+def test_decision_noise_needs_a_generator():
+    with pytest.raises(ValueError):
+        calibration.search(1e-3, STEP, noise_sigma=1e-3)
+
+
+# CIRCUIT FIGURES BY CORNER
+def circuit_mixer():
+    """The ideal mixer with 1 pF across its 1 kohm load, a 159 MHz IF pole."""
+    model = ideal_mixer()
+    model.if_capacitance_f = 1e-12
+    return model
+
+
+def write_inputs(folder, corner, noise_figure_db=16.0, untrimmed_mv=(4.0, 6.0), trip_mv=(-1.0, 0.5, 1.5),
+                 dac=None):
+    dac = dac or calibration.Dac.uniform(STEP)
+    resistance = 1 / circuit_mixer().effective_conductance()
+    inputs.write_record("noise", corner, {"nf_ssb_db": noise_figure_db}, "noise case", folder)
+    inputs.write_record("offset", corner, {"seeds": [1, 2], "untrimmed_mv": list(untrimmed_mv)}, "offset case", folder)
+    inputs.write_record("comparator", corner, {"seeds": [1, 2, 3], "trip_mv": list(trip_mv),
+                                               "input_noise_uv": [200.0, 200.0, 200.0]}, "comparator case", folder)
+    inputs.write_record("dac", corner, {"low_ua": list(-1e6 * dac.low / resistance),
+                                        "high_ua": list(-1e6 * dac.high / resistance)}, "dac case", folder)
+
+
+def test_corner_inputs_read_their_own_corner(tmp_path):
+    write_inputs(tmp_path, "tt", noise_figure_db=15.5)
+    write_inputs(tmp_path, "ss_cold", noise_figure_db=16.5)
+    assert twotone.corner_inputs("tt", tmp_path)["noise_figure_db"] == 15.5
+    assert twotone.corner_inputs("ss_cold", tmp_path)["noise_figure_db"] == 16.5
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+def test_the_typical_noise_figure_at_another_corner_fails(tmp_path, corner):
+    write_inputs(tmp_path, "tt")
+    write_inputs(tmp_path, corner)
+    shutil.copy(inputs.record_path("noise", "tt", tmp_path), inputs.record_path("noise", corner, tmp_path))
+    with pytest.raises(inputs.RecordError, match=f"from tt, not from {corner}"):
+        twotone.corner_inputs(corner, tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["noise", "offset", "comparator", "dac"])
+def test_a_missing_record_stops_the_corner(tmp_path, kind):
+    write_inputs(tmp_path, "ff_hot")
+    inputs.record_path(kind, "ff_hot", tmp_path).unlink()
+    with pytest.raises(inputs.RecordError, match=f"no {kind} record at ff_hot.*make"):
+        twotone.corner_inputs("ff_hot", tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["nan", "text", "empty", "kind", "json"])
+def test_a_garbled_record_is_refused(tmp_path, damage):
+    write_inputs(tmp_path, "tt")
+    path = inputs.record_path("offset", "tt", tmp_path)
+    record = json.loads(path.read_text())
+    if damage == "nan":
+        record["figures"]["untrimmed_mv"][1] = math.nan
+    elif damage == "text":
+        record["figures"]["untrimmed_mv"][1] = "4.2"
+    elif damage == "empty":
+        record["figures"]["untrimmed_mv"] = []
+    elif damage == "kind":
+        record["kind"] = "noise"
+    path.write_text(json.dumps(record) if damage != "json" else json.dumps(record)[:-5])
+    with pytest.raises(inputs.RecordError):
+        twotone.corner_inputs("tt", tmp_path)
+
+
+def test_sample_folders_with_and_without_a_parameter(tmp_path):
+    for name in ("tt_sample_2", "tt_if_cm_1.35_sample_10", "tt_if_cm_1.35_sample_1", "ss_cold_sample_1", "tt"):
+        (tmp_path / name).mkdir()
+    assert list(inputs.sample_folders(tmp_path, "tt")) == [1, 2, 10]
+    assert list(inputs.sample_folders(tmp_path, "ss_cold")) == [1]
+
+
+def test_log_figures_take_the_last_print_and_refuse_a_missing_one(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("decision            =  1.8\ntrip_mv = 0.5\ntrip_mv = -2.5e-01\nbracket = nan\n")
+    assert inputs.log_figures(path, ["trip_mv"]) == {"trip_mv": -0.25}
+    for names in (["input_noise_uv"], ["bracket"], ["decision"]):
+        with pytest.raises(inputs.RecordError):
+            inputs.log_figures(path, names)
+
+
+def load_mismatch():
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("mismatch", ROOT / "benches" / "mismatch.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_mismatch_writes_the_record_of_its_corner(tmp_path, monkeypatch):
+    mismatch = load_mismatch()
+    monkeypatch.setattr(inputs, "FOLDER", tmp_path / "records")
+    runs = tmp_path / "runs"
+    for seed, untrimmed in ((1, 3.5), (2, 11.4)):
+        folder = runs / f"ss_cold_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"untrimmed_mv = {untrimmed}\ntrimmed_mv = 0.4\ncode_margin = 20\n"
+                                         f"final_code = 40\nedges_to_done = 11\n")
+    mismatch.offset_record(runs, "ss_cold", "case")
+    figures, source = inputs.load_record("offset", "ss_cold", ["untrimmed_mv"], tmp_path / "records")
+    assert figures["untrimmed_mv"] == [3.5, 11.4] and figures["seeds"] == [1, 2]
+    with pytest.raises(inputs.RecordError):
+        inputs.load_record("offset", "tt", ["untrimmed_mv"], tmp_path / "records")
+    (runs / "ss_cold_sample_2" / "post.log").write_text("trimmed_mv = 0.4\n")
+    with pytest.raises(inputs.RecordError):
+        mismatch.offset_record(runs, "ss_cold", "case")
+
+
+# CORNER RESULTS
+MODEL_FIGURES = {"transistor_gain_db": 14.2, "gain_error_db": 0.1}
+
+
+def test_corner_results_against_hand_figures(tmp_path):
+    write_inputs(tmp_path, "tt", noise_figure_db=16.0, untrimmed_mv=(3.0, 4.0), trip_mv=(-1.0, 0.0, 1.0))
+    result = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=300)
+
+    # IIP3 of 4/3 |c1/c3| = 2.667 V^2 of EMF into 800 ohm is 5.23 dBm; kT + 16 dB + 60 dB(Hz) is -97.98 dBm
+    assert result["iip3_dbm"] == pytest.approx(5.229, abs=1e-3)
+    assert result["noise_dbm"] == pytest.approx(-97.98, abs=1e-3)
+    assert result["sfdr_db"] == pytest.approx(2 / 3 * (5.229 + 97.98), abs=1e-3)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(2 / math.pi * 4e-3 * R_LOAD), abs=5e-3)
+    assert result["transistor_gain_db"] == 14.2 and result["gain_error_db"] == 0.1
+    assert result["twotone"]["input_dbm"] == twotone.TRANSISTOR_LEVEL
+
+    # the spreads: rms of 3 and 4 mV, and the comparator's mean and sample sigma
+    assert result["offset_sigma_mv"] == pytest.approx(math.sqrt(12.5))
+    assert result["comparator_mean_mv"] == pytest.approx(0.0, abs=1e-12)
+    assert result["comparator_sigma_mv"] == pytest.approx(1.0)
+    assert result["comparator_noise_mv"] == pytest.approx(0.2)
+    assert result["if_noise_mv"] == pytest.approx(0.32, abs=0.01)
+    assert result["dac_step_mv"] == pytest.approx(STEP * 1e3)
+    assert result["untrimmed_rms_mv"] == pytest.approx(math.sqrt(12.5), rel=0.15)
+    assert result["trimmed_rms_mv"] == pytest.approx(math.sqrt(1 + (STEP * 1e3) ** 2 / 12), rel=0.2)
+    assert 0 < result["extrapolated"] < 300
+    assert result["turned_codes"] > 0
+
+
+def test_corner_results_follow_each_corners_noise_figure(tmp_path):
+    write_inputs(tmp_path, "tt", noise_figure_db=15.0)
+    write_inputs(tmp_path, "ss_cold", noise_figure_db=17.0)
+    typical = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=20)
+    cold = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("ss_cold", tmp_path), seeds=20)
+    assert cold["noise_dbm"] - typical["noise_dbm"] == pytest.approx(2.0)
+    assert typical["sfdr_db"] - cold["sfdr_db"] == pytest.approx(4 / 3)
+
+
+def test_corner_results_label_the_seeds_beyond_the_samples(tmp_path):
+    # both samples at 5 mV: the seeds drawn beyond 5 mV, about 32 %, are extrapolated
+    write_inputs(tmp_path, "tt", untrimmed_mv=(5.0, 5.0), trip_mv=(0.5, 0.5, 0.5))
+    result = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=400)
+    assert result["extrapolated"] / 400 == pytest.approx(0.317, abs=0.06)
+    worst = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=400)
+    assert worst["worst_extrapolated"] in (True, False)
+
+
+def test_corner_results_see_a_missing_dac_code(tmp_path):
+    write_inputs(tmp_path, "tt", untrimmed_mv=(10.0, 10.0))
+    write_inputs(tmp_path, "ss_cold", untrimmed_mv=(10.0, 10.0), dac=missing_code())
+    whole = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=300)
+    broken = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("ss_cold", tmp_path), seeds=300)
+    assert broken["dac_step_range_mv"] == pytest.approx((0.0, 2e3 * STEP))
+    assert broken["trimmed_rms_mv"] > whole["trimmed_rms_mv"]
+
+
+# SFDR AND IF POLE
+def test_if_pole_of_a_hand_r_and_c():
+    model = ideal_mixer()
+    model.load_conductance_s = 1 / 2000
+    model.if_capacitance_f = 1e-12
+    assert model.if_pole_hz() == pytest.approx(79.577e6, rel=1e-4)
+    model.crossing_conductance_s = 1 / 2000
+    model.crossing_width_v = 0.05
+    assert model.if_pole_hz() > 79.58e6
+
+
+def test_sfdr_in_the_channel_does_not_follow_the_if_pole(tmp_path):
+    write_inputs(tmp_path, "tt")
+    wide = circuit_mixer()
+    narrow = circuit_mixer()
+    narrow.if_capacitance_f = 2e-12
+    circuit = twotone.corner_inputs("tt", tmp_path)
+    results = [twotone.corner_results(model, MODEL_FIGURES, circuit, seeds=10) for model in (wide, narrow)]
+    assert results[0]["sfdr_db"] == pytest.approx(results[1]["sfdr_db"], abs=1e-3)
+    assert twotone.CHANNEL_HZ == 1e6
+
+
+def test_if_noise_against_a_hand_figure():
+    # 4 kT 100 ohm at 16 dB is 6.36e-17 V^2/Hz at the source, times the gain of 2.546, in pi/2 of 159 MHz
+    model = circuit_mixer()
+    density = math.sqrt(4 * 1.3804e-23 * 290 * 100 * 10**1.6) * 2 / math.pi * 4
+    assert mixer.if_noise_density(model, 16.0) == pytest.approx(density, rel=1e-3)
+    assert mixer.if_noise_rms(model, 16.0) == pytest.approx(density * math.sqrt(math.pi / 2 * 159.15e6), rel=1e-3)
+
+
+# GAIN TERMS, WORST PRODUCT AND THE BENCH'S CURRENTS
+@pytest.mark.parametrize("c3, term_db", [(2e-3, 0.03251), (-2e-3, -0.03263)])
+def test_gain_terms_at_a_non_zero_emf(c3, term_db):
+    # 0.2 V of EMF gives 0.1 V at the gates, so 1 + 3/4 (c3/c1) 0.01 = 1.00375 or 0.99625
+    terms = ideal_mixer(c3=c3, input_gain=0.5).gain_terms_db(0.2)
+    assert terms["gm_curvature"] == pytest.approx(term_db, abs=2e-5)
+    assert ideal_mixer(c3=c3).gain_terms_db(0.0)["gm_curvature"] == 0.0
+
+
+def test_twotone_pairs_each_product_with_its_own_tone():
+    # A 5 MHz IF pole tilts the spectrum: each IM3 in dBc differs from the other by the load alone
+    model = ideal_mixer()
+    model.if_capacitance_f = 1 / (2 * math.pi * 5e6 * R_LOAD)
+    result = mixer.twotone(model, -20.0)
+    gain = {f: abs(model.if_impedance(f)) for f in (1e6, 2e6, 3e6, 4e6)}
+    tilt = 20 * math.log10(gain[1e6] / gain[2e6]) - 20 * math.log10(gain[4e6] / gain[3e6])
+    assert result["im3_low_dbc"] - result["im3_high_dbc"] == pytest.approx(tilt, abs=0.02)
+    assert result["iip3_dbm"] == pytest.approx(-20.0 - result["im3_low_dbc"] / 2, abs=0.01)
+
+
+@pytest.mark.parametrize("fundamentals, products, expected", [
+    ((0.1, 0.2), (1e-3, 4e-3), 10 * math.log10(50)),
+    ((0.2, 0.1), (4e-3, 1e-3), 10 * math.log10(50)),
+])
+def test_worst_intercept_with_unequal_fundamentals(fundamentals, products, expected):
+    worst = measure.worst_twotone_iip3_dbm(-30.0, *fundamentals, *products)
+    assert worst == pytest.approx(-30.0 + expected)
+
+
+def test_model_record_counts_the_dpdn_loss():
+    model = ideal_mixer(c3=0.0, input_gain=0.8, dpdn_gain=0.7)
+    result = mixer.twotone(model, -60.0)
+    assert result["gain_db"] == pytest.approx(model.gain_db(), abs=3e-3)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(2 / math.pi * 4e-3 * R_LOAD * 0.8 * 0.7), abs=5e-3)
+
+
+def test_bench_differential_current():
+    record = {"i(vifp)": np.array([-3e-4, 1e-4]), "i(vifn)": np.array([1e-4, -3e-4])}
+    assert np.allclose(bench.differential_current(record), [2e-4, -2e-4])
+
+
+def test_bench_load_resistance_of_a_known_resistor(tmp_path, monkeypatch):
+    # 2 kohm across the IF carries the test current: +/-20 mV, so 0.5 mS at every LO point
+    monkeypatch.setattr(bench, "simulate", lambda name, folder, values: None)
+    points = np.linspace(-1, 1, 5)
+    swing = bench.TEST_CURRENT * 2000
+    (tmp_path / "load_swing.txt").write_text(" i-sweep v(ifp,ifn)\n -1e-4 -0.2\n 0 0\n 1e-4 0.2\n")
+    for name, sign in (("load_plus.txt", 1), ("load_minus.txt", -1)):
+        rows = "".join(f" {x} {sign * swing}\n" for x in points)
+        (tmp_path / name).write_text(" v-sweep v(ifp,ifn)\n" + rows)
+    _, conductance, _, _ = bench.load_runs(tmp_path, {})
+    assert np.allclose(conductance, 1 / 2000)
