@@ -542,8 +542,11 @@ def test_corner_results_label_the_seeds_beyond_the_samples(tmp_path):
     write_inputs(tmp_path, "tt", untrimmed_mv=(5.0, 5.0), trip_mv=(0.5, 0.5, 0.5))
     result = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=400)
     assert result["extrapolated"] / 400 == pytest.approx(0.317, abs=0.06)
-    worst = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=400)
-    assert worst["worst_extrapolated"] in (True, False)
+
+    # 5 and 15 mV: an rms of 11.2 mV, so the seeds beyond 15 mV, about 18 %
+    write_inputs(tmp_path, "ff_hot", untrimmed_mv=(5.0, 15.0), trip_mv=(0.5, 0.5, 0.5))
+    result = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("ff_hot", tmp_path), seeds=400)
+    assert result["extrapolated"] / 400 == pytest.approx(0.18, abs=0.05)
 
 
 def test_corner_results_see_a_missing_dac_code(tmp_path):
