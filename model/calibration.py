@@ -47,10 +47,6 @@ def as_dac(dac):
     return dac if isinstance(dac, Dac) else Dac.uniform(dac)
 
 
-def dac_offset(code, step):
-    return float(Dac.uniform(step).low[code])
-
-
 def comparator_input(offset, code, dac, comparator_offset, cmpen):
     """V(IFP) - V(IFN) as the comparator sees it, its own offset added."""
     dac = as_dac(dac)
