@@ -1,0 +1,48 @@
+# Circuit figures of the model's long records
+
+`make twotone` runs the two-tone sweep, the SFDR and the trim statistics on the model at each corner. The model itself is fitted by the model bench at that corner. The other circuit figures come from records under `build/model_inputs`, one per kind and corner, and each record carries the corner it was made at. The loader refuses a record whose corner is not the one being modelled, and a corner with a missing record stops with the make target that writes it. No figure is typed into the code.
+
+| Figure | Run | Written by |
+|---|---|---|
+| SSB noise figure | the noise bench (`signoff/cesmix.toml`) at the corner | `make model-inputs` |
+| Offset before trim | the offset bench's mismatch samples at the corner | `make mismatch` |
+| Comparator offset, mean and sigma | `benches/model_comparator.sp`, comparator alone, 30 mismatch samples | `make model-inputs` |
+| Comparator noise per decision | the same deck, a `.noise` run of the preamplifier | `make model-inputs` |
+| DAC code-to-offset table | `benches/model_dac.sp`, every code forced, CMPEN low and high | `make model-inputs` |
+
+The comparator and DAC decks run in a configuration that `model/inputs.py` writes under `build/`, so CI never runs them. Both hold the IF at the common mode that the model bench finds at the same corner.
+
+## Comparator and DAC decks
+
+The comparator deck finds the trip point by bisection over plus or minus 30 mV. Each of the 16 trials starts from the operating point and strobes once, so no decision leans on the one before, and the bracket ends below 1 uV. The preamplifier noise is its output noise up to 10 GHz over its gain at 1 kHz. We do not refer each frequency to the input, because that would count the noise far above the preamplifier's band at full weight. The latch's own noise is not in this figure.
+
+The DAC deck counts through the 64 codes twice, 40 ns a code, first with CMPEN low and then high, and reads the differential sink current in the second half of each slot. The post script reads the bits back, so a miswired source shows as a wrong code. The model turns the currents into IF offsets through the LO-averaged IF resistance of the model at the same corner.
+
+## Trim statistics
+
+Each of 2000 seeds draws a pre-trim offset from the rms of the offset samples and a static comparator offset from the comparator samples' mean and sigma. Every strobe then adds its own noise: the preamplifier's figure and the IF noise in the noise bandwidth of the IF pole, taken from the SSB noise figure and the model's gain. The search runs the RTL's sequence on the simulated DAC table, so a missing code or an uneven step shows in the residual. The same seed is searched again without noise, and the table counts the seeds whose code the noise moved. A seed drawn beyond every simulated sample (pre-trim or comparator) is an extrapolation of the Gaussian fit and is counted and marked as such.
+
+The SFDR is given in 1 MHz about the IF, not in the IF pole's bandwidth.
+
+## Figures at tt
+
+These come from `make model-inputs` at tt and two offset samples from `make mismatch` (the decks as committed in 8792422), followed by `make twotone` at 3396c46. The model bench and the noise bench ran on the extracted core; the comparator, DAC and bias cells are schematics.
+
+| Figure | tt |
+|---|---|
+| SSB noise figure (noise bench), dB | 15.48 |
+| IF common mode (model bench), V | 1.249 |
+| IF resistance, LO-averaged (model bench), ohm | 2226 |
+| DAC offset at codes 0, 31, 32 and 63 (forced codes), mV | +59.4, +0.85, -0.85, -59.4 |
+| DAC step, mean (least, largest), mV | 1.89 (1.70, 1.90) |
+| Comparator offset, mean and sigma of 30 samples, mV | +0.31, 0.68 |
+| Comparator preamplifier noise, rms, mV | 0.25 |
+| IF noise per decision, rms (model), mV | 0.27 |
+| Offset before trim, offset bench samples 1 and 2, mV | 2.08, 11.43 |
+| SFDR in 1 MHz about the IF (model), dB | 65.4 |
+| Offset after trim, rms of 2000 seeds (model), mV | 1.03 |
+| Offset after trim, worst (model), mV | 3.29, seed 405, extrapolated |
+| Seeds drawn beyond the simulated samples | 406 of 2000 |
+| Seeds whose code the decision noise moved | 332 of 2000 |
+
+Two offset samples only prove the path, so the pre-trim spread of 8.2 mV at tt stands on samples 1 and 2. The full record needs `make mismatch` with the rows' own 12 samples at each corner.
