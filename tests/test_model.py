@@ -403,13 +403,14 @@ def circuit_mixer():
 
 
 def write_inputs(folder, corner, noise_figure_db=16.0, untrimmed_mv=(4.0, 6.0), trip_mv=(-1.0, 0.5, 1.5),
-                 dac=None):
+                 dac=None, comparator_noise_uv=None):
     dac = dac or calibration.Dac.uniform(STEP)
+    comparator_noise_uv = list(comparator_noise_uv or [200.0] * len(trip_mv))
     resistance = 1 / circuit_mixer().effective_conductance()
     inputs.write_record("noise", corner, {"nf_ssb_db": noise_figure_db}, "noise case", folder)
     inputs.write_record("offset", corner, {"seeds": [1, 2], "untrimmed_mv": list(untrimmed_mv)}, "offset case", folder)
     inputs.write_record("comparator", corner, {"seeds": [1, 2, 3], "trip_mv": list(trip_mv),
-                                               "input_noise_uv": [200.0, 200.0, 200.0]}, "comparator case", folder)
+                                               "input_noise_uv": comparator_noise_uv}, "comparator case", folder)
     inputs.write_record("dac", corner, {"low_ua": list(-1e6 * dac.low / resistance),
                                         "high_ua": list(-1e6 * dac.high / resistance)}, "dac case", folder)
 
@@ -556,6 +557,47 @@ def test_corner_results_see_a_missing_dac_code(tmp_path):
     broken = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("ss_cold", tmp_path), seeds=300)
     assert broken["dac_step_range_mv"] == pytest.approx((0.0, 2e3 * STEP))
     assert broken["trimmed_rms_mv"] > whole["trimmed_rms_mv"]
+
+
+def test_corner_results_take_the_comparator_noise_rms_and_both_tails(tmp_path):
+    # 100, 200 and 300 uV are 216 uV rms; seeds beyond 5 mV before trim or 1 mV of comparator offset are 53 %
+    write_inputs(tmp_path, "tt", untrimmed_mv=(5.0, 5.0), trip_mv=(-1.0, 0.0, 1.0), comparator_noise_uv=(100.0, 200.0, 300.0))
+    result = twotone.corner_results(circuit_mixer(), MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=400)
+    assert result["comparator_noise_mv"] == pytest.approx(0.2160, abs=1e-4)
+    assert result["extrapolated"] / 400 == pytest.approx(1 - 0.6827**2, abs=0.06)
+
+
+def test_trim_statistics_follow_the_models_gain(tmp_path):
+    # With c1 and c3 a third, the gain is 9.54 dB lower and so is the IF noise that each decision sees.
+    # The comparator is quiet here, so every code that moves was moved by the IF noise.
+    write_inputs(tmp_path, "tt", comparator_noise_uv=(0.0, 0.0, 0.0))
+    circuit = twotone.corner_inputs("tt", tmp_path)
+    weak = circuit_mixer()
+    weak.c1, weak.c3 = weak.c1 / 3, weak.c3 / 3
+    strong, weak = (twotone.corner_results(model, MODEL_FIGURES, circuit, seeds=300) for model in (circuit_mixer(), weak))
+    assert strong["gain_db"] - weak["gain_db"] == pytest.approx(20 * math.log10(3), abs=1e-6)
+    assert weak["if_noise_mv"] == pytest.approx(strong["if_noise_mv"] / 3)
+    assert strong["turned_codes"] > weak["turned_codes"] > 0
+
+
+def test_corner_results_add_the_if_compression_to_the_intercept(tmp_path):
+    # k G^2 = -0.25 with G = (2/pi) c1 R at the gates, so 4/3 / 0.75 V^2 of EMF into 800 ohm is 3.47 dBm
+    write_inputs(tmp_path, "tt")
+    model = circuit_mixer()
+    model.if_compression_per_v2 = -0.25 / (2 / math.pi * 4e-3 * R_LOAD) ** 2
+    result = twotone.corner_results(model, MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=10)
+    assert result["iip3_dbm"] == pytest.approx(3.468, abs=0.01)
+    assert result["gm_iip3_dbm"] == pytest.approx(5.229, abs=1e-3)
+
+
+def test_dac_offsets_take_the_lo_averaged_if_resistance(tmp_path):
+    # A crossing conductance equal to the load and flat over the LO swing halves the IF resistance, and the step with it
+    write_inputs(tmp_path, "tt")
+    model = circuit_mixer()
+    model.crossing_conductance_s = 1 / R_LOAD
+    model.crossing_width_v = 100.0
+    result = twotone.corner_results(model, MODEL_FIGURES, twotone.corner_inputs("tt", tmp_path), seeds=10)
+    assert result["dac_step_mv"] == pytest.approx(STEP * 1e3 / 2, rel=1e-3)
 
 
 # SFDR AND IF POLE
