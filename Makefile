@@ -42,11 +42,20 @@ iip3: setup all
 # from a record of runs at the same corner under build/model_inputs, written by make mismatch (the
 # offset samples) and make model-inputs (noise bench, comparator samples, forced DAC codes);
 # twotone stops at a corner whose record is missing.
+# CORNER=X on the command line keeps twotone, model-inputs and mismatch to that corner.
+comma := ,
+ifeq ($(origin CORNER),command line)
+LONG_CORNERS := $(CORNER)
+else
+LONG_CORNERS := tt$(comma)ss_cold$(comma)ff_hot
+endif
+
 twotone: setup all
-	$(PYTHON) model/twotone.py
+	$(PYTHON) model/twotone.py --corners $(LONG_CORNERS)
 
 # MODEL_JOBS caps the comparator samples run at once, and COMPARATOR_SAMPLES sets their number.
-MODEL_CORNERS ?= tt,ss_cold,ff_hot
+# The model, noise and DAC runs take one core each, one after the other.
+MODEL_CORNERS ?= $(LONG_CORNERS)
 MODEL_JOBS ?= 2
 COMPARATOR_SAMPLES ?= 30
 
@@ -67,7 +76,7 @@ CROSSING_BENCHES ?= conversion cmfb noise powerdown wake
 crossings: setup all
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --jobs $(JOBS)
 
-MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
+MISMATCH_CORNERS ?= $(LONG_CORNERS)
 MISMATCH_SAMPLES ?=
 
 mismatch: setup all

@@ -145,13 +145,13 @@ def if_common_mode(corner):
 
 
 def noise_record(corner, state):
-    runs = simulate(CONFIG, "noise", corner, FOLDER / "runs" / f"noise_{corner}", "--samples", "0")
+    runs = simulate(CONFIG, "noise", corner, FOLDER / "runs" / f"noise_{corner}", "--samples", "0", "-j", "1")
     figures = log_figures(runs / corner / "post.log", ["nf_ssb_db"])
     return write_record("noise", corner, figures, f"noise bench at {corner}, {state}")
 
 
 def dac_record(config, corner, if_cm, state):
-    runs = simulate(config, "model_dac", corner, FOLDER / "runs" / f"dac_{corner}", "--at", f"if_cm={if_cm:.4f}")
+    runs = simulate(config, "model_dac", corner, FOLDER / "runs" / f"dac_{corner}", "--at", f"if_cm={if_cm:.4f}", "-j", "1")
     folders = [path for path in runs.iterdir() if path.name.startswith(f"{corner}_")]
     if len(folders) != 1:
         raise RecordError(f"{runs}: expected one run at {corner}, found {len(folders)}")

@@ -1,3 +1,4 @@
+import argparse
 import math
 import re
 import subprocess
@@ -37,7 +38,7 @@ def read_figures(path):
 def fit_corner(corner):
     """Run the model bench through signoff sim at one corner and rebuild the model from its figures."""
     out = FOLDER / corner
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "1", "--out", str(out)]
     print("$", " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout + done.stderr, end="", flush=True)
@@ -178,10 +179,16 @@ def table(results, failures, state):
 def main():
     from crossings import describe, tree_state
 
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    corners = parser.parse_args().corners.split(",")
+    if not corners or not set(corners) <= set(CORNERS):
+        sys.exit(f"make twotone: corners among {', '.join(CORNERS)}")
+
     FOLDER.mkdir(parents=True, exist_ok=True)
     before = tree_state("model_*")
     results, failures = {}, {}
-    for corner in CORNERS:
+    for corner in corners:
         try:
             circuit = corner_inputs(corner)
             model, figures = fit_corner(corner)
