@@ -51,10 +51,18 @@ def fit_corner(corner):
 # CIRCUIT FIGURES
 def corner_inputs(corner, folder=None):
     """The records of the runs at this corner that the model needs; any missing or foreign one stops it."""
-    noise, noise_source = inputs.load_record("noise", corner, ["nf_ssb_db"], folder)
-    offset, offset_source = inputs.load_record("offset", corner, ["untrimmed_mv"], folder)
-    comparator, comparator_source = inputs.load_record("comparator", corner, ["trip_mv", "input_noise_uv"], folder)
-    dac, dac_source = inputs.load_record("dac", corner, ["low_ua", "high_ua"], folder)
+    names = {"noise": ["nf_ssb_db"], "offset": ["untrimmed_mv"], "comparator": ["trip_mv", "input_noise_uv"],
+             "dac": ["low_ua", "high_ua"]}
+    records, errors = {}, []
+    for kind, wanted in names.items():
+        try:
+            records[kind] = inputs.load_record(kind, corner, wanted, folder)
+        except inputs.RecordError as error:
+            errors.append(str(error))
+    if errors:
+        raise inputs.RecordError("; ".join(errors))
+    (noise, noise_source), (offset, offset_source), (comparator, comparator_source), (dac, dac_source) = (
+        records[kind] for kind in names)
     if len(comparator["trip_mv"]) < 2:
         raise inputs.RecordError(f"comparator record at {corner}: a spread needs two samples or more")
     return {"noise_figure_db": noise["nf_ssb_db"], "untrimmed_mv": offset["untrimmed_mv"],
@@ -160,17 +168,18 @@ def table(results, failures, state):
              "gain, the noise figure, the spreads, the decision noise of the comparator and the DAC steps come "
              f"from the runs listed below, at the same corner; the rest comes from the model. Seeds drawn "
              "beyond the simulated samples extrapolate their Gaussian fit.", ""]
-    lines += ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    lines += [f"| {label} | " + " | ".join(show(results[corner]) for corner in corners) + " |" for label, show in rows]
+    if corners:
+        lines += ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        lines += [f"| {label} | " + " | ".join(show(results[corner]) for corner in corners) + " |" for label, show in rows]
 
-    # SWEEP OF INPUT LEVEL
-    lines += ["", "| Input per tone, dBm | " + " | ".join(f"{corner} IM3, dBc | {corner} IIP3, dBm" for corner in corners)
-              + " |", "|---|" + "---|---|" * len(corners)]
-    for index, level in enumerate(LEVELS):
-        cells = [f"{results[corner]['sweep'][index]['im3_low_dbc']:.1f} | {results[corner]['sweep'][index]['iip3_dbm']:+.2f}"
-                 for corner in corners]
-        lines.append(f"| {level:.0f} | " + " | ".join(cells) + " |")
-    lines += ["", "Runs:", "", *(f"- {corner}: {source}" for corner in corners for source in results[corner]["sources"])]
+        # SWEEP OF INPUT LEVEL
+        lines += ["", "| Input per tone, dBm | " + " | ".join(f"{corner} IM3, dBc | {corner} IIP3, dBm" for corner in corners)
+                  + " |", "|---|" + "---|---|" * len(corners)]
+        for index, level in enumerate(LEVELS):
+            cells = [f"{results[corner]['sweep'][index]['im3_low_dbc']:.1f} | {results[corner]['sweep'][index]['iip3_dbm']:+.2f}"
+                     for corner in corners]
+            lines.append(f"| {level:.0f} | " + " | ".join(cells) + " |")
+        lines += ["", "Runs:", "", *(f"- {corner}: {source}" for corner in corners for source in results[corner]["sources"])]
     if failures:
         lines += ["", "Runs that failed:", "", *(f"- {corner}: {text}" for corner, text in failures.items())]
     return "\n".join(lines) + "\n"

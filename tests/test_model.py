@@ -439,6 +439,15 @@ def test_a_missing_record_stops_the_corner(tmp_path, kind):
         twotone.corner_inputs("ff_hot", tmp_path)
 
 
+def test_a_corner_without_records_names_every_missing_one(tmp_path):
+    with pytest.raises(inputs.RecordError) as error:
+        twotone.corner_inputs("ss_cold", tmp_path)
+    text = str(error.value)
+    for kind in ("noise", "offset", "comparator", "dac"):
+        assert f"no {kind} record at ss_cold" in text
+    assert "make mismatch writes it" in text and "make model-inputs writes it" in text
+
+
 @pytest.mark.parametrize("damage", ["nan", "text", "empty", "kind", "json"])
 def test_a_garbled_record_is_refused(tmp_path, damage):
     write_inputs(tmp_path, "tt")
