@@ -24,9 +24,33 @@ Each of 2000 seeds draws a pre-trim offset from the rms of the offset samples an
 
 The SFDR is given in 1 MHz about the IF, not in the IF pole's bandwidth.
 
+## Making the records
+
+The records belong to the circuit they were run on, so they are made again whenever a schematic or the core's layout changes. From a clean commit, the records of every corner and the table are made by:
+
+```
+make setup all
+for corner in tt ss_cold ff_hot; do
+  make mismatch CORNER=$corner JOBS=4 || break
+  make model-inputs CORNER=$corner MODEL_JOBS=4 || break
+done
+make twotone
+```
+
+`CORNER` on the command line keeps each target to that corner. `JOBS` caps the offset samples run at once and `MODEL_JOBS` the comparator samples, while the model, noise and DAC runs take one core each in turn. Every sample has a fixed seed (the offset rows' own 12 samples, 30 comparator samples), so the number of jobs changes the wall time only. `make mismatch` empties `build/mismatch/runs` each time it starts, but the corner's record stays in `build/model_inputs`. Each record names the commit it was made at and any uncommitted file that its benches read, and `make twotone` lists those sources under its table in `build/twotone.md`.
+
+A corner with a missing or foreign record stops `make twotone` with the make target that writes each missing record, for example:
+
+```
+- ss_cold: no noise record at ss_cold (build/model_inputs/noise_ss_cold.json); make model-inputs writes it; no offset record at ss_cold (build/model_inputs/offset_ss_cold.json); make mismatch writes it; ...
+make twotone: failed at ss_cold, ff_hot; see build/twotone.md
+```
+
+The corners that have all their records are still tabled, and make exits with an error.
+
 ## Figures at tt
 
-These come from `make model-inputs` at tt and two offset samples from `make mismatch` (the decks as committed in 8792422), followed by `make twotone` at 3396c46. The model bench and the noise bench ran on the extracted core; the comparator, DAC and bias cells are schematics.
+We ran the path once at tt from an empty `build/` at 4cdb605: `make mismatch CORNER=tt JOBS=2 MISMATCH_SAMPLES=2`, then `make model-inputs CORNER=tt MODEL_JOBS=2`, then `make twotone CORNER=tt` at 4c151ed (the records were unchanged by that commit). The model bench and the noise bench ran on the extracted core, and the comparator, DAC and bias cells are schematics. The figures are identical to those of the first run of the same decks at 3396c46.
 
 | Figure | tt |
 |---|---|
@@ -46,3 +70,13 @@ These come from `make model-inputs` at tt and two offset samples from `make mism
 | Seeds whose code the decision noise moved | 332 of 2000 |
 
 Two offset samples only prove the path, so the pre-trim spread of 8.2 mV at tt stands on samples 1 and 2. The full record needs `make mismatch` with the rows' own 12 samples at each corner.
+
+The cost of these runs, as the shell counts the CPU time of its children on this machine, is below. At the same rate the 12 offset samples of one corner take about 4,100 s of CPU.
+
+| Run at tt | CPU, s | Wall, s |
+|---|---|---|
+| `make mismatch`, two offset samples | 684 | 369 |
+| `make model-inputs`, model bench, noise bench, DAC and 30 comparator samples | 384 | 277 |
+| `make twotone`, model bench and the model's long records | 145 | 145 |
+
+None of these runs is part of CI. CI runs the model bench alone, in the `model_agreement` and `model_gain` rows and in the planted bias fault.
