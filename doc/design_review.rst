@@ -247,26 +247,37 @@ one operating point of the split degeneration at ss_cold run in a scratch copy (
        step, so a gain three times too low left its trim statistics bit for bit the same.
      - high
      - Every circuit figure of ``make twotone`` comes from runs at the corner it models.
-     - TESTS_R29
+     - ``make model-inputs`` and ``make mismatch`` at tt;
+       ``test_the_typical_noise_figure_at_another_corner_fails``,
+       ``test_corner_results_follow_each_corners_noise_figure``,
+       ``test_trim_statistics_follow_the_models_gain``
    * - R30
      - The trim statistics could not show a wrong decision or a missing code, since the
        comparator's offset was static and the DAC ideal.
      - medium
      - Per-decision comparator noise apart from its offset, the DAC's simulated code table, and
        the tail beyond the simulated samples labelled as an extrapolation.
-     - TESTS_R30
+     - ``make twotone`` at tt; ``test_missing_dac_code_moves_the_statistics``,
+       ``test_corner_results_see_a_missing_dac_code``,
+       ``test_decision_noise_turns_codes_and_the_static_offset_does_not``,
+       ``test_corner_results_label_the_seeds_beyond_the_samples``
    * - R31
      - SFDR was taken in pi/2 of the IF pole (about 54 MHz), not in a channel, and no test caught
        a doubled pole.
      - medium
      - SFDR in a 1 MHz channel about the IF.
-     - TESTS_R31
+     - ``test_if_pole_of_a_hand_r_and_c``, ``test_corner_results_against_hand_figures``,
+       ``test_sfdr_in_the_channel_does_not_follow_the_if_pole``
    * - R32
      - Mutations of the gain terms, the IM3 bins, the bench's factor 2, the record reader's NaN
        check and ``corner_results`` survived the tests.
      - medium
      - New tests, each run once against its mutation in a scratch copy.
-     - TESTS_R32
+     - ``test_gain_terms_at_a_non_zero_emf``, ``test_worst_intercept_with_unequal_fundamentals``,
+       ``test_model_record_counts_the_dpdn_loss``, ``test_read_wrdata_refuses_garbled_file``,
+       ``test_bench_differential_current``, ``test_bench_load_resistance_of_a_known_resistor``
+       and the ``corner_results`` tests; 36 mutations, each with the tests that fail on it, are
+       listed in the note on mutations of the model code
    * - R33
      - A missing reset stopped the reset test at its own guard, so neither ``failures`` nor
        ``unknown_outputs`` was printed.
