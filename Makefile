@@ -42,6 +42,7 @@ iip3: setup all
 # from a record of runs at the same corner under build/model_inputs, written by make mismatch (the
 # offset samples) and make model-inputs (noise bench, comparator samples, forced DAC codes);
 # twotone stops at a corner whose record is missing.
+
 # CORNER=X on the command line keeps twotone, model-inputs and mismatch to that corner.
 comma := ,
 ifeq ($(origin CORNER),command line)
