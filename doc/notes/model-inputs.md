@@ -48,35 +48,38 @@ make twotone: failed at ss_cold, ff_hot; see build/twotone.md
 
 The corners that have all their records are still tabled, and make exits with an error.
 
-## Figures at tt
+## Figures of a trial run
 
-We ran the path once at tt from an empty `build/` at 4cdb605: `make mismatch CORNER=tt JOBS=2 MISMATCH_SAMPLES=2`, then `make model-inputs CORNER=tt MODEL_JOBS=2`, then `make twotone CORNER=tt` at 4c151ed (the records were unchanged by that commit). The model bench and the noise bench ran on the extracted core, and the comparator, DAC and bias cells are schematics. The figures are identical to those of the first run of the same decks at 3396c46.
+We ran the path once from an empty `build/`, with two offset samples a corner to keep it short. At tt this was `make mismatch CORNER=tt JOBS=2 MISMATCH_SAMPLES=2` and `make model-inputs CORNER=tt MODEL_JOBS=2` at 4cdb605. At ss_cold and ff_hot it was `make model-inputs CORNER=ss_cold MODEL_JOBS=2`, the same at ff_hot, and `make mismatch MISMATCH_CORNERS=ss_cold,ff_hot JOBS=2 MISMATCH_SAMPLES=2`, between 549a12a and a17f37e. None of these commits changed a schematic, the layout or a deck, so every record is of the same circuit. `make twotone` then ran at a17f37e. The model bench and the noise bench ran on the extracted core, and the comparator, DAC and bias cells are schematics. The tt figures are identical to those of the first run of the same decks at 3396c46.
 
-| Figure | tt |
-|---|---|
-| SSB noise figure (noise bench), dB | 15.48 |
-| IF common mode (model bench), V | 1.249 |
-| IF resistance, LO-averaged (model bench), ohm | 2226 |
-| DAC offset at codes 0, 31, 32 and 63 (forced codes), mV | +59.4, +0.85, -0.85, -59.4 |
-| DAC step, mean (least, largest), mV | 1.89 (1.70, 1.90) |
-| Comparator offset, mean and sigma of 30 samples, mV | +0.31, 0.68 |
-| Comparator preamplifier noise, rms, mV | 0.25 |
-| IF noise per decision, rms (model), mV | 0.27 |
-| Offset before trim, offset bench samples 1 and 2, mV | 2.08, 11.43 |
-| SFDR in 1 MHz about the IF (model), dB | 65.4 |
-| Offset after trim, rms of 2000 seeds (model), mV | 1.03 |
-| Offset after trim, worst (model), mV | 3.29, seed 405, extrapolated |
-| Seeds drawn beyond the simulated samples | 406 of 2000 |
-| Seeds whose code the decision noise moved | 332 of 2000 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SSB noise figure (noise bench), dB | 15.48 | 16.12 | 14.93 |
+| IF common mode (model bench), V | 1.249 | 1.178 | 1.317 |
+| IF resistance, LO-averaged (model bench), ohm | 2226 | 2506 | 1876 |
+| DAC step, mean (least, largest), mV | 1.89 (1.70, 1.90) | 1.97 (1.77, 1.99) | 1.70 (1.55, 1.71) |
+| Comparator offset, mean and sigma of 30 samples, mV | +0.31, 0.68 | +0.27, 0.59 | +0.36, 0.85 |
+| Comparator preamplifier noise, rms, mV | 0.25 | 0.19 | 0.32 |
+| IF noise per decision, rms (model), mV | 0.27 | 0.30 | 0.25 |
+| Offset before trim, rms of offset bench samples 1 and 2, mV | 8.22 | 9.30 | 7.32 |
+| SFDR in 1 MHz about the IF (model), dB | 65.4 | 64.6 | 66.0 |
+| Offset after trim, rms of 2000 seeds (model), mV | 1.03 | 0.93 | 1.14 |
+| Offset after trim, worst (model), mV | 3.29, extrapolated | 3.14, extrapolated | 4.08, extrapolated |
+| Seeds drawn beyond the simulated samples, of 2000 | 406 | 438 | 430 |
+| Seeds whose code the decision noise moved, of 2000 | 332 | 277 | 387 |
+| Least code margin (model) | 12 | 10 | 12 |
 
-Two offset samples only prove the path, so the pre-trim spread of 8.2 mV at tt stands on samples 1 and 2. The full record needs `make mismatch` with the rows' own 12 samples at each corner.
+At tt the forced-code run puts codes 0, 31, 32 and 63 at +59.4, +0.85, -0.85 and -59.4 mV. Two offset samples only prove the path, so each pre-trim spread above stands on samples 1 and 2. The full records need `make mismatch` with the rows' own 12 samples at each corner.
 
-The cost of these runs, as the shell counts the CPU time of its children on this machine, is below. At the same rate the 12 offset samples of one corner take about 4,100 s of CPU.
+The cost of these runs, as the shell counts the CPU time of its children on this machine, is below. At the same rate the 12 offset samples of one corner take about 4,000 s of CPU.
 
-| Run at tt | CPU, s | Wall, s |
+| Run | CPU, s | Wall, s |
 |---|---|---|
-| `make mismatch`, two offset samples | 684 | 369 |
-| `make model-inputs`, model bench, noise bench, DAC and 30 comparator samples | 384 | 277 |
-| `make twotone`, model bench and the model's long records | 145 | 145 |
+| `make mismatch` at tt, two offset samples | 684 | 369 |
+| `make mismatch` at ss_cold and ff_hot, two offset samples each | 1,322 | 682 |
+| `make model-inputs` at tt (model bench, noise bench, DAC, 30 comparator samples) | 384 | 277 |
+| `make model-inputs` at ss_cold | 376 | 273 |
+| `make model-inputs` at ff_hot | 385 | 281 |
+| `make twotone` at every corner | 436 | 437 |
 
 None of these runs is part of CI. CI runs the model bench alone, in the `model_agreement` and `model_gain` rows and in the planted bias fault.
