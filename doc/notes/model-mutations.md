@@ -1,6 +1,6 @@
 # Mutations of the model and measurement code
 
-We check that the model's tests see the slips that matter by planting each one in a scratch copy of the project outside the repository, running `tests/test_model.py` and `tests/test_measure.py` there, and deleting the copy. Every mutation below was run once in this way, at commit 4cdb605, and in each case the listed tests fail (182 pass on the unmutated copy). Each mutation is a single text replacement, and the script checked that its text occurs exactly once in the file. The copies and the script that made them are not kept.
+We check that the model's tests see the slips that matter by planting each one in a scratch copy of the project outside the repository, running `tests/test_model.py` and `tests/test_measure.py` there, and deleting the copy. Every mutation below was run once in this way, at commit 3664d43, and in each case the listed tests fail (183 pass on the unmutated copy). Each mutation is a single text replacement, and the script checked that its text occurs exactly once in the file. The copies and the script that made them are not kept.
 
 An earlier set of 18 was run at a743102. Five further mutations of `corner_results` survived that set (the IIP3 without the IF compression, the DAC table through the held-state load, the IF noise left out of the decisions, the comparator noise as a mean, the comparator's tail not counted as extrapolated), and the tests added in ff67921 kill them.
 
@@ -32,7 +32,7 @@ An earlier set of 18 was run at a743102. Five further mutations of `corner_resul
 
 | Mutation | File | Tests that fail on it |
 |---|---|---|
-| The tt noise record read at every corner | `model/twotone.py` | `test_the_typical_noise_figure_at_another_corner_fails`, `test_corner_results_follow_each_corners_noise_figure`, `test_corner_inputs_read_their_own_corner`, `test_a_missing_record_stops_the_corner` |
+| The tt noise record read at every corner | `model/twotone.py` | `test_the_typical_noise_figure_at_another_corner_fails`, `test_corner_results_follow_each_corners_noise_figure`, `test_corner_inputs_read_their_own_corner`, `test_a_missing_record_stops_the_corner`, `test_a_corner_without_records_names_every_missing_one` |
 | Corner check of the record loader removed | `model/inputs.py` | `test_the_typical_noise_figure_at_another_corner_fails` (ss_cold, ff_hot) |
 | Kind check of the record loader removed | `model/inputs.py` | `test_a_garbled_record_is_refused[kind]` |
 | SFDR noise taken in pi/2 of the IF pole instead of the channel | `model/twotone.py` | `test_corner_results_against_hand_figures`, `test_sfdr_in_the_channel_does_not_follow_the_if_pole` |
