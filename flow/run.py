@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,17 +88,24 @@ def corner_slacks(text):
     return found
 
 
+def slack_text(value):
+    """A slack as read, unrounded and without an exponent, so -0.4 ps never prints as -0.000."""
+    if not math.isfinite(value):
+        raise FlowError(f"slack {value!r} is not a number")
+    return format(Decimal(repr(float(value))), "f")
+
+
 def figures(route, final, report, corner_text):
     by_corner = corner_slacks(corner_text)
     result = {
         "violations": violations(route, final),
-        "setup_slack_ns": f"{number(final, 'finish__timing__setup__ws'):.3f}",
-        "hold_slack_ns": f"{number(final, 'finish__timing__hold__ws'):.3f}",
+        "setup_slack_ns": slack_text(number(final, "finish__timing__setup__ws")),
+        "hold_slack_ns": slack_text(number(final, "finish__timing__hold__ws")),
     }
     for corner in ("slow", "fast"):
         setup, hold = by_corner[corner]
-        result[f"{corner}_setup_slack_ns"] = f"{setup:.3f}"
-        result[f"{corner}_hold_slack_ns"] = f"{hold:.3f}"
+        result[f"{corner}_setup_slack_ns"] = slack_text(setup)
+        result[f"{corner}_hold_slack_ns"] = slack_text(hold)
 
     # Standard cells less the well taps
     result["cells"] = (count(final, "finish__design__instance__count__stdcell")

@@ -8,7 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/cesmix_cal_loops.sv", "rtl/cesmix_analog_model.sv", "rtl/cesmix_cal.sv",
            "rtl/cesmix_cal_cosim.sv"]
-BENCHES = [("failures", "rtl/cesmix_cal_tb.sv"), ("unknown_outputs", "rtl/cesmix_cal_reset_tb.sv")]
+
+# Each bench prints one report line for every miss it counts
+BENCHES = [("failures", "FAIL", "rtl/cesmix_cal_tb.sv"),
+           ("unknown_outputs", "UNKNOWN", "rtl/cesmix_cal_reset_tb.sv")]
 SHOWN_LINES = 20
 
 
@@ -26,7 +29,28 @@ def count(log, name):
     return int(found[0])
 
 
-def run(name, bench, work):
+def reported(log, marker):
+    return len(re.findall(rf"^{marker} ", log, re.M))
+
+
+def tally(log, name, marker, stopped):
+    """The bench's count, or its report lines counted here when a guard stopped it first.
+
+    A stopped bench that reported no miss has decided nothing, so that is an error. One that
+    reported misses has failed its row, and its count must be printed so the row shows them.
+    """
+    misses = reported(log, marker)
+    if stopped:
+        if not misses:
+            raise BenchError(f"stopped ({stopped}) before it reported any {name}")
+        return misses
+    value = count(log, name)
+    if value != misses:
+        raise BenchError(f"'{name} = {value}' disagrees with its {misses} {marker} lines")
+    return value
+
+
+def run(name, marker, bench, work):
     image = work / (Path(bench).stem + ".vvp")
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), bench, *SOURCES],
                            cwd=ROOT, capture_output=True, text=True)
@@ -42,19 +66,31 @@ def run(name, bench, work):
         print(line)
     if len(reports) > SHOWN_LINES:
         print(f"{len(reports) - SHOWN_LINES} more lines in {work / (Path(bench).stem + '.log')}")
+
+    stopped = None
     if result.returncode:
         print(log[-2000:], file=sys.stderr)
-        raise BenchError(f"{bench} stopped with exit {result.returncode}")
-    return count(result.stdout, name)
+        stopped = f"exit {result.returncode}"
+    value = tally(result.stdout, name, marker, stopped)
+    if stopped:
+        print(f"rtl: {bench} stopped with {stopped} after {value} {name}", file=sys.stderr)
+    return value
 
 
 def main():
     default = os.environ.get("SIGNOFF_DIR", ROOT / "build" / "rtl" / "bench")
     work = Path(sys.argv[1] if len(sys.argv) > 1 else default).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    counts = {name: run(name, bench, work) for name, bench in BENCHES}
-    for name, value in counts.items():
-        print(f"{name} = {value}")
+
+    # Every count is printed as soon as it is known, and one bench's error does not hide the other's count.
+    errors = []
+    for name, marker, bench in BENCHES:
+        try:
+            print(f"{name} = {run(name, marker, bench, work)}", flush=True)
+        except BenchError as error:
+            errors.append(f"{bench}: {error}")
+    if errors:
+        raise BenchError("; ".join(errors))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,8 @@
 import importlib.util
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -22,6 +26,42 @@ def test_count_reads_its_own_line():
     log = "7551 checks made\nunknown_outputs = 4\nfailures = 12\n"
     assert rtl_run.count(log, "failures") == 12
     assert rtl_run.count(log, "unknown_outputs") == 4
+
+
+def test_tally_takes_the_count_of_a_finished_bench():
+    log = "FAIL a at 1: x\nFAIL b at 2: y\nfailures = 2\n"
+    assert rtl_run.tally(log, "failures", "FAIL", None) == 2
+
+
+def test_tally_refuses_a_count_that_disagrees_with_its_lines():
+    with pytest.raises(rtl_run.BenchError):
+        rtl_run.tally("FAIL a at 1: x\nfailures = 0\n", "failures", "FAIL", None)
+
+
+def test_tally_counts_the_lines_of_a_stopped_bench():
+    log = "UNKNOWN bare done at 6.0 ns: x\nUNKNOWN wrapper done at 6.0 ns: x\nFATAL: only 1 and 1 searches\n"
+    assert rtl_run.tally(log, "unknown_outputs", "UNKNOWN", "exit 1") == 2
+
+
+def test_tally_refuses_a_stopped_bench_that_reported_nothing():
+    with pytest.raises(rtl_run.BenchError):
+        rtl_run.tally("FATAL: reset test did not finish within 1 ms\n", "unknown_outputs", "UNKNOWN", "exit 1")
+
+
+# RESET FAULT
+# A copy of the logic with the reset bug of tests/cases, run through the bench script itself.
+def test_reset_bug_shows_as_unknown_outputs(tmp_path):
+    for tool in ("iverilog", "vvp", "git"):
+        assert shutil.which(tool), f"{tool} is needed to run the logic benches"
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "cases" / "reset_done.patch")],
+                   cwd=tmp_path, check=True)
+    assert "done  <= 1'b0;" not in (tmp_path / "rtl" / "cesmix_cal.sv").read_text()
+    result = subprocess.run([sys.executable, str(tmp_path / "rtl" / "run.py"), str(tmp_path / "work")],
+                            capture_output=True, text=True)
+    found = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, re.M)
+    assert len(found) == 1, result.stdout[-2000:] + result.stderr[-2000:]
+    assert int(found[0]) > 0
 
 
 @pytest.mark.parametrize("log", [
@@ -136,10 +176,10 @@ def test_figures_known_answer():
     report = power_section([("slow", "9.02e-07"), ("fast", "6.87e-08")])
     figures = flow_run.figures(ROUTE, FINAL, report, CORNERS + power_table("1.27e-06"))
     assert figures["violations"] == 31
-    assert figures["setup_slack_ns"] == "26.529"
-    assert figures["hold_slack_ns"] == "-0.012"
-    assert figures["slow_hold_slack_ns"] == "0.785"
-    assert figures["fast_setup_slack_ns"] == "28.527"
+    assert figures["setup_slack_ns"] == "26.5291"
+    assert figures["hold_slack_ns"] == "-0.0123"
+    assert figures["slow_hold_slack_ns"] == "0.785461"
+    assert figures["fast_setup_slack_ns"] == "28.527304"
     assert figures["cells"] == 81
     assert figures["cell_area_um2"] == "1027.2"
     assert figures["leakage_fast_nw"] == "68.70"
@@ -154,6 +194,27 @@ def test_figures_known_answer():
 def test_corner_slacks_refuse_missing_or_garbled(text):
     with pytest.raises(flow_run.FlowError):
         flow_run.corner_slacks(text)
+
+
+# A slack of -0.4 ps must stay negative in print, where min = 0 judges it
+def test_slack_of_minus_four_tenths_of_a_picosecond_prints_negative():
+    final = dict(FINAL, **{"finish__timing__hold__ws": -0.0004, "finish__timing__setup__ws": -0.0004})
+    corners = CORNERS.replace("hold 0.177195", "hold -0.0004")
+    report = power_section([("slow", "9.02e-07"), ("fast", "6.87e-08")])
+    figures = flow_run.figures(ROUTE, final, report, corners + power_table("1.27e-06"))
+    for name in ("setup_slack_ns", "hold_slack_ns", "fast_hold_slack_ns"):
+        assert figures[name] == "-0.0004"
+        assert float(figures[name]) < 0
+
+
+@pytest.mark.parametrize("value, text", [(1e-05, "0.00001"), (26.529103, "26.529103"), (0.0, "0.0")])
+def test_slack_prints_every_digit_without_an_exponent(value, text):
+    assert flow_run.slack_text(value) == text
+
+
+def test_slack_refuses_nan():
+    with pytest.raises(flow_run.FlowError):
+        flow_run.slack_text(float("nan"))
 
 
 def test_slack_refuses_missing_metric():
