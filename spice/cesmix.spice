@@ -6,7 +6,7 @@ xlobuf LOP LON LOBP LOBN NB VDD VSS lobuf
 xcore RFP RFN LOBP LOBN IFP IFN PG CMS NB PB VDD VSS core
 xcmfb CMS PG NB PB EN ENB VDD VSS cmfbamp
 xdac IFP IFN T5 T4 T3 T2 T1 T0 CMPEN NB VDD VSS trimdac
-xcmp IFP IFN CLK CMPEN CMP NB PB VDD VSS comparator
+xcmp IFP IFN CLK CMPEN CMP NB VDD VSS comparator
 
 * WIRE LOAD ESTIMATES
 * About 0.2 fF/um on metal 2 to 3, from the planned floorplan. The wiring inside the core is drawn

@@ -225,7 +225,6 @@ N 1470 1040 1470 1150 {lab=VSS}
 N 1770 1040 1770 1150 {lab=VSS}
 N -300 380 -240 380 {lab=NB}
 N -300 460 -240 460 {lab=CLK}
-N -300 420 -240 420 {lab=PB}
 N 120 870 230 870 {lab=VDD}
 N 120 1010 230 1010 {lab=VSS}
 N 420 870 530 870 {lab=VDD}
@@ -414,6 +413,5 @@ C {ipin.sym} -300 460 0 0 {name=p3 lab=CLK}
 C {ipin.sym} -300 940 0 0 {name=p4 lab=CMPEN}
 C {opin.sym} 5100 -100 0 0 {name=p5 lab=CMP}
 C {ipin.sym} -300 380 0 0 {name=p6 lab=NB}
-C {ipin.sym} -300 420 0 0 {name=p7 lab=PB}
 C {iopin.sym} -300 -400 0 1 {name=p8 lab=VDD}
 C {iopin.sym} -300 500 0 1 {name=p9 lab=VSS}
