@@ -56,21 +56,30 @@ mismatch: setup all
 	$(PYTHON) benches/mismatch.py --jobs $(JOBS)
 
 # SIGN-OFF
-# Every configuration runs at once. The core's takes one core, since its layout checks and
-# three short conversions finish long before the whole-circuit transients of the mixer's.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Each signoff run keeps its own pool of cores, so every configuration gets a fixed share and the
+# shares sum to nproc. The mixer's takes what the others leave, and each other configuration takes
+# one core. With more configurations than cores, the others queue in the lanes they share.
+CONFIGS := signoff/cesmix.toml $(filter-out signoff/cesmix.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 test: setup all
 	$(VENV)/bin/python -m pytest -q tests
 	@mkdir -p build/signoff
-	@cores=$$(nproc); share=1; rest=$$(( cores - share > 0 ? cores - share : 1 )); \
-	pids=""; for config in $(CONFIGS); do \
-	  case $$config in */core.toml) jobs=$$share ;; *) jobs=$$rest ;; esac; \
-	  echo "signoff run $$config -j $$jobs"; \
-	  signoff run $$config -j $$jobs >build/signoff/$$(basename $$config .toml).out 2>&1 & pids="$$pids $$!"; \
+	@cores=$$(nproc); set -- $(CONFIGS); lanes=$$(( $$# < cores ? $$# : cores )); pids=""; \
+	for lane in $$(seq 0 $$(( lanes - 1 ))); do \
+	  if [ $$lane -eq 0 ]; then jobs=$$(( cores - lanes + 1 )); else jobs=1; fi; \
+	  members=""; index=0; \
+	  for config in "$$@"; do \
+	    if [ $$index -eq 0 ] || [ $$lanes -eq 1 ]; then home=0; else home=$$(( 1 + (index - 1) % (lanes - 1) )); fi; \
+	    if [ $$home -eq $$lane ]; then members="$$members $$config"; fi; \
+	    index=$$(( index + 1 )); \
+	  done; \
+	  echo "lane $$lane, -j $$jobs:$$members"; \
+	  ( status=0; for config in $$members; do \
+	      signoff run $$config -j $$jobs >build/signoff/$$(basename $$config .toml).out 2>&1 || status=1; \
+	    done; exit $$status ) & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).out; done; \
+	for config in "$$@"; do cat build/signoff/$$(basename $$config .toml).out; done; \
 	exit $$status
 
 # NETLISTS
