@@ -12,7 +12,8 @@ OFFSET_LIMIT = 8e-3
 CM_TOLERANCE = 10e-3
 CM_REFERENCE = 100e-9
 TONE_START = 1.3e-6
-WINDOW = (1.4e-6, 2.4e-6)
+WINDOW = (1.35e-6, 1.85e-6)     # one IF period
+SOURCE_CYCLES = 457             # whole RF periods from the window's start, 0.55 ns short of it
 
 
 def main():
@@ -46,7 +47,8 @@ def main():
     print(f"cm_settled_ns = {settled * 1e9:.2f}")
 
     # CONVERSION AFTER CALIBRATION
-    emf = measure.tone_amplitude(t, record["v(rfsp)"] - record["v(rfsn)"], RF, *WINDOW)
+    # The source is read over whole RF periods, since an IF period holds 457.5 of them.
+    emf = measure.tone_amplitude(t, record["v(rfsp)"] - record["v(rfsn)"], RF, WINDOW[0], WINDOW[0] + SOURCE_CYCLES / RF)
     output = measure.tone_amplitude(t, difference, IF, *WINDOW)
     print(f"gain_db = {measure.gain_db(output, emf):.3f}")
     print(f"supply_ma = {-measure.mean_value(t, record['i(vdd)'], *WINDOW) * 1e3:.4f}")
