@@ -45,7 +45,8 @@ alogic [dcmp den dclk] [ddone dcmpen d5 d4 d3 d2 d1 d0] cal_logic
 aout [ddone dcmpen d5 d4 d3 d2 d1 d0] [done cmpen t5 t4 t3 t2 t1 t0] to_analog
 
 .save v(ifp) v(ifn) v(en) v(clk) v(done) v(cmp) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-.tran 20p 1.6u 0 20p
+* The record ends just after the second trimmed window of offset_post.py.
+.tran 20p 1.375u 0 20p
 .control
 run
 set wr_singlescale

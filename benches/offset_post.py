@@ -9,6 +9,7 @@ IF = 2e6
 FIRST_STROBE = 500e-9      # falling CLK edge after the trial of bit 5
 UNTRIMMED_PERIODS = 40     # LO periods averaged just before that strobe
 TRIMMED_START = 1.1e-6
+TRIMMED_PERIODS = 20       # LO periods in each of the two trimmed windows
 BITS = ["v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 
 
@@ -30,9 +31,12 @@ def main():
     untrimmed = measure.mean_value(t, difference, stop - UNTRIMMED_PERIODS / LO, stop)
 
     # OFFSET AFTER DONE
-    # One whole IF period removes the residual RF tone. It holds 456.5 LO periods, and the
-    # half period left over moves the mean by well under a microvolt.
-    trimmed = measure.mean_value(t, difference, TRIMMED_START, TRIMMED_START + 1 / IF)
+    # Two windows of whole LO periods, half an IF period apart, so the residual RF tone at the IF
+    # cancels between them and the record can end a quarter of a microsecond after DONE.
+    span = TRIMMED_PERIODS / LO
+    early = measure.mean_value(t, difference, TRIMMED_START, TRIMMED_START + span)
+    late = measure.mean_value(t, difference, TRIMMED_START + 0.5 / IF, TRIMMED_START + 0.5 / IF + span)
+    trimmed = (early + late) / 2
 
     code = measure.trim_code(t, [record[name] for name in BITS], TRIMMED_START, t[-1], vdd / 2)
 
