@@ -21,13 +21,13 @@ crfn rfbn rfn 20p
 .param inject=25u
 .csparam offset={offset}
 .csparam inject={inject}
-ioffset rfn rfp pwl(0 {inject} 1.2u {inject} 1.3u 0 2.45u 0 2.55u {-inject} 3.7u {-inject} 3.8u 0)
+ioffset rfn rfp pwl(0 {inject} 0.6u {inject} 0.7u 0 1.3u 0 1.4u {-inject} 2.0u {-inject} 2.1u 0)
 
 * IF DISPLACEMENT
 * A differential DC current into the IF outputs for the last window only, moving each output
 * by 0.12 to 0.16 V over the corners, the IF swing at which the intercept must still hold.
 .param displace=130u
-idisplace ifn ifp pwl(0 0 3.7u 0 3.8u {displace})
+idisplace ifn ifp pwl(0 0 2.0u 0 2.1u {displace})
 
 * LO: 913 MHz square, 0.9/1.5 V per side, 100 ps edges, 50 ohm
 .param lo_period={1/913e6}
@@ -57,13 +57,14 @@ rif ifp ifn 50k
 .include $ROOT/spice/cesmix.spice
 xdut vdd 0 rfp rfn lop lon ifp ifn ibias_pin en clk cmpen cmp t5 t4 t3 t2 t1 t0 cesmix
 
+* The last window of conversion_post.py ends at 2.65 us, and the record 5 ns later.
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn) i(vdd)
 .control
 op
 let scaled = inject * offset / (v(rfp) - v(rfn))
 alterparam inject = $&scaled
 reset
-tran 20p 4.95u 0 20p
+tran 20p 2.655u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn) i(vdd)

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 from model import measure
 
@@ -9,12 +11,30 @@ RF = 915e6
 IF = 2e6
 
 # WINDOWS OF THE DECK
-# The offset and the windows must match conversion.sp.
+# One IF period each, starting 100 ns after each gate offset ramp (the DC block and R_B settle with
+# a 41 ns time constant) and 50 ns after the IF displacement ramp. The offset and the windows must
+# match conversion.sp.
 OFFSET_V = 0.1
-PLUS = (0.2e-6, 1.2e-6)
-ZERO = (1.45e-6, 2.45e-6)
-MINUS = (2.7e-6, 3.7e-6)
-DISPLACED = (3.95e-6, 4.95e-6)
+PERIOD = 1 / IF * (1 + 1e-9)    # a hair over one period, so the cycle count never rounds below one
+PLUS = (0.1e-6, 0.1e-6 + PERIOD)
+ZERO = (0.8e-6, 0.8e-6 + PERIOD)
+MINUS = (1.5e-6, 1.5e-6 + PERIOD)
+DISPLACED = (2.15e-6, 2.15e-6 + PERIOD)
+SOURCE_CYCLES = 457              # whole RF periods from each window's start
+
+
+def lo_averaged(t, x, start, stop, step=10e-12):
+    """x averaged over the LO period ending at each point of a uniform grid from start to stop.
+
+    One IF period holds 456.5 LO periods, so the LO feedthrough that the gate offset makes at the
+    IF outputs would leak into the IF bin. The average nulls every LO harmonic and scales the IF
+    tone by 1 - 8e-6.
+    """
+    grid = np.linspace(start, stop, int(round((stop - start) / step)) + 1)
+    if grid[0] - 1 / LO < t[0]:
+        raise ValueError(f"window at {start:g} s starts within one LO period of the record")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)))
+    return grid, (np.interp(grid, t, cumulative) - np.interp(grid - 1 / LO, t, cumulative)) * LO
 
 
 def main():
@@ -28,8 +48,9 @@ def main():
     gains = {}
     offsets = {}
     for name, span in (("zero", ZERO), ("plus", PLUS), ("minus", MINUS), ("displaced", DISPLACED)):
-        source = measure.tone_amplitude(t, emf, RF, *span)
-        gains[name] = abs(measure.tone_amplitude(t, output, IF, *span)) / abs(source)
+        source = measure.tone_amplitude(t, emf, RF, span[0], span[0] + SOURCE_CYCLES / RF)
+        grid, averaged = lo_averaged(t, output, *span)
+        gains[name] = abs(measure.tone_amplitude(grid, averaged, IF, *span)) / abs(source)
         offsets[name] = measure.mean_value(t, gate, *span)
 
     # the offset must reach the gates, or the three gains agree and the intercept means nothing
