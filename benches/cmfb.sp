@@ -40,7 +40,7 @@ xlobuf lop lon lobp lobn nb vdd 0 lobuf
 xcore rfp rfn lobp lobn ifp ifn pg_load cms nb pb vdd 0 core
 xcmfb cms pg_amp nb pb en enb vdd 0 cmfbamp
 xdac ifp ifn t5 t4 t3 t2 t1 t0 cmpen nb vdd 0 trimdac
-xcmp ifp ifn clk cmpen cmp nb pb vdd 0 comparator
+xcmp ifp ifn clk cmpen cmp nb vdd 0 comparator
 cwpg pg_load 0 60f
 cwcms cms 0 20f
 cwnb nb 0 80f
