@@ -57,14 +57,17 @@ mismatch: setup all
 
 # SIGN-OFF
 # Each signoff run keeps its own pool of cores, so every configuration gets a fixed share and the
-# shares sum to nproc. The mixer's takes what the others leave, and each other configuration takes
-# one core. With more configurations than cores, the others queue in the lanes they share.
+# shares sum to nproc. The mixer's takes what the others leave. The others are short, so they queue
+# in at most SIDE_LANES lanes of one core each, and the mixer's 12 offset samples keep most cores.
+SIDE_LANES ?= 2
 CONFIGS := signoff/cesmix.toml $(filter-out signoff/cesmix.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 test: setup all
 	$(VENV)/bin/python -m pytest -q tests
 	@mkdir -p build/signoff
-	@cores=$$(nproc); set -- $(CONFIGS); lanes=$$(( $$# < cores ? $$# : cores )); pids=""; \
+	@cores=$$(nproc); set -- $(CONFIGS); lanes=$$#; \
+	[ $$lanes -le $$(( $(SIDE_LANES) + 1 )) ] || lanes=$$(( $(SIDE_LANES) + 1 )); \
+	[ $$lanes -le $$cores ] || lanes=$$cores; pids=""; \
 	for lane in $$(seq 0 $$(( lanes - 1 ))); do \
 	  if [ $$lane -eq 0 ]; then jobs=$$(( cores - lanes + 1 )); else jobs=1; fi; \
 	  members=""; index=0; \
