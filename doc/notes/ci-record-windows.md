@@ -1,0 +1,135 @@
+# CI records cut to the windows they read
+
+Most of CI's CPU went to whole-circuit transients that ran on well past the windows their post
+scripts read. We cut the wake, offset and conversion records to those windows, and aimed the
+crossed-comparator fault at a short bench of the search's first two decisions (`search`, row
+`search_decisions`) in place of three wake records. No solver setting changed: every bench keeps
+`reltol=1e-4`, and the wake, offset and conversion decks keep their 20 ps maximum step. Every row
+keeps its corners, and the offset rows keep their 12 samples.
+
+## How the changes were compared
+
+Each change was run on the same circuit before and after: the extracted core (capacitance only)
+with the other cells from their schematics, as CI simulates them. "Before" is the deck and post
+script at 6d51e31, the commit ahead of the cuts, in a scratch copy of that commit built with
+`make all`. "After" is 407ff7a, which holds every cut (wake at 46da05d, offset at 9542c37,
+conversion at 407ff7a). The circuit of the two commits differs only by the comparator's PB port,
+which reached no device. Each run was one `signoff sim signoff/cesmix.toml BENCH --corner C` with one
+ngspice thread, and the offset runs used `--samples 2`, which runs CI's samples 1 and 2. The figures
+below are the post scripts' own, read from the same records with more digits than the benches
+print. CPU is user plus system time of the whole `signoff sim` call, from `/usr/bin/time`, on this
+8-core machine while other simulations ran beside it.
+
+| Change | Figure | Run | Before | After | Difference | Allowed |
+|---|---|---|---|---|---|---|
+| wake ends at 1.85 us, tone window 1.35 to 1.85 us | gain after calibration | wake, tt | 13.7759 dB | 13.7758 dB | 0.0001 dB | 0.05 dB |
+| | enable to calibrated IF | wake, tt | 1099.31 ns | 1099.31 ns | 0.00 ns | 1 ns |
+| | IF common mode within 10 mV | wake, tt | 285.87 ns | 285.87 ns | 0.00 ns | 1 ns |
+| | supply current | wake, tt | 5.2102 mA | 5.2103 mA | 0.0001 mA | |
+| offset ends at 1.375 us, two trimmed windows | offset after trim | offset, tt, sample 1 | 0.3993 mV | 0.3983 mV | 0.0009 mV | 0.1 mV |
+| | offset after trim | offset, tt, sample 2 | 0.1179 mV | 0.1201 mV | 0.0022 mV | 0.1 mV |
+| | offset before trim, final code | offset, tt, samples 1 and 2 | 2.0810 and 11.4298 mV, codes 33 and 38 | the same | 0 | 0.1 mV |
+| conversion ends at 2.655 us, LO-averaged windows | conversion gain | conversion, tt | 13.7722 dB | 13.7720 dB | 0.0002 dB | 0.05 dB |
+| | three-point IIP3 | conversion, tt | +3.6945 dBm | +3.6940 dBm | 0.0005 dB | 0.2 dB |
+| | gain with the IF displaced | conversion, tt | 13.6443 dB | 13.6437 dB | 0.0006 dB | 0.05 dB |
+| | conversion gain | conversion, ss_cold | 14.7581 dB | 14.7581 dB | 0.0000 dB | 0.05 dB |
+| | three-point IIP3 | conversion, ss_cold | +3.5108 dBm | +3.4862 dBm | 0.0245 dB | 0.2 dB |
+| | gain with the IF displaced | conversion, ss_cold | 14.6013 dB | 14.6004 dB | 0.0008 dB | 0.05 dB |
+
+The wake and offset cuts only end a causal transient earlier, so the samples up to the new end are
+those of the long record. Their differences come from the windows alone: the wake's tone window is
+one IF period where it was two, and the trimmed offset is the mean of two 20-LO-period windows half
+an IF period apart, where the residual RF tone at the IF cancels, in place of one IF period. The
+conversion cut moves the gate offset ramps, so its windows start 100 ns after each ramp and 50 ns
+after the IF displacement. The offsets read back in the windows then move a little: at ss_cold,
+where R_B is highest, the zero window reads 0.40 mV where the long record read 0.07 mV, and the
+minus window -99.61 mV against -99.94 mV. The three-point estimate takes the offsets it reads back,
+and the IIP3 moves by 0.0245 dB at ss_cold and 0.0005 dB at tt.
+
+## The crossed-comparator fault
+
+With the comparator's inputs crossed, the fault used to fail `wake_time` by three wake records,
+which read the record's length (2347.5 ns) at every corner (CI at 3886977). It now fails
+`search_decisions`. The fault's own run (`signoff run signoff/cesmix.toml --only faults -j 2` at
+5b7247e, which differs from 407ff7a only in the pending list) simulated the patched copy at all three
+corners and read every one of the four decisions wrong at each:
+
+| Corner | Clean: IF at the four strobes (mV), wrong decisions | With the fault: IF at the four strobes (mV), wrong decisions |
+|---|---|---|
+| tt | +19.0, -13.0, -18.8, +13.1; 0 | +19.0, +50.9, -18.8, -50.8; 4 |
+| ss_cold | +21.1, -11.7, -20.9, +11.8; 0 | +21.1, +53.8, -20.9, -53.7; 4 |
+| ff_hot | +16.5, -13.2, -16.3, +13.3; 0 | +16.5, +46.1, -16.3, -46.0; 4 |
+
+With `--only faults`, signoff also reruns every clean row as the faults' reference, the 12 offset
+samples included. We stopped that reference run and the gm-mirror fault's run while the patched
+search runs went on, so that run's verdict is FAIL and says nothing of the catch itself. CI at
+3886977 spent 919 s on its faults, about what its three fault wakes took alone, so a whole run does
+not appear to repeat the clean rows. The clean column
+comes from `signoff sim signoff/cesmix.toml search` at the same commit. Whether signoff counts the
+fault as caught is left to the whole CI run.
+
+## CPU before and after
+
+| Bench at tt | Record before | CPU before | Record after | CPU after | Time points before and after |
+|---|---|---|---|---|---|
+| wake | 2.4 us | 482 s | 1.85 us | 392 s | 223,525 and 171,925 |
+| offset, per sample (samples 1 and 2) | 1.6 us | 316 s | 1.375 us | 302 s | 148,750 and 127,640 (mean) |
+| conversion | 4.95 us | 586 s | 2.655 us | 334 s | 334,604 and 179,609 |
+| crossed-comparator fault, per corner | a 2.4 us wake | 482 s | the 1.5 us search, LO held | 30 s | |
+| conversion at ss_cold | 4.95 us | 570 s | 2.655 us | 330 s | 327,893 and 176,344 |
+
+The offset samples after the cut ran beside more of the other simulations than the ones before,
+and their CPU per time point was about 10% higher. The time points show the cut's share better: 14%
+fewer for the offset, 23% for the wake and 46% for the conversion.
+
+## Projection of `make test`
+
+The projection takes the CPU at tt above, times each bench's corners and samples, for every bench
+that changed or that was measured here at the same commit. The benches that did not change and
+were not run here keep their seconds from the run folders of the clean-clone run at d71d751.
+
+| Bench or check | Runs | Source | CPU |
+|---|---:|---|---:|
+| offset | 12 samples at tt | 302 s a sample, here | 3,618 s |
+| wake | 3 corners | 392 s at tt, here | 1,176 s |
+| conversion | 3 corners | 334 s at tt, here | 1,002 s |
+| search | 3 corners | measured at every corner, here | 99 s |
+| crossed-comparator fault (search) | 3 corners | the same runs, patched | 99 s |
+| noise, cmfb and powerdown | 3, 3 and 1 | measured at every corner, here | 55 s |
+| flow and rtl | 1 each | measured, here | 81 s |
+| `signoff/core.toml` conversion | 3 corners | 166 s at tt, here | 498 s |
+| model | 3 corners | d71d751 run folders | 650 s |
+| gm-mirror fault (model) | 3 corners | d71d751 run folders | 532 s |
+| twotone | tt | d71d751 run folders | 241 s |
+| DRC, LVS and extraction of the core, the other faults, build and unit tests | | allowance | 250 s |
+| total | | | 8,301 s |
+
+That is within the 11,000 s aim and the 9,000 s goal. The d71d751 seconds are wall time of each
+run on a machine shared with other work, and they overstate CPU. The same long records cost 0.67
+(wake), 0.71 (conversion) and 0.69 (offset) of their d71d751 seconds here, and the core's conversion
+0.42, so the three benches taken from d71d751 may need about 1,000 s in place of 1,423 s and the
+total about 7,900 s. The wake was measured at tt alone, and the conversion cost the same at ss_cold
+as at tt.
+
+The wall time follows from the lanes of `make test`. The core's configuration runs in its own lane
+on one core, about 500 s of conversions and its layout checks. The mixer's takes the other seven
+cores for about 6,900 s of rows, about 990 s if the runs pack well and at most about 1,490 s if the
+last wake starts last, then about 250 s of faults, the gm-mirror fault's model runs being the
+longest. With the build and the unit tests that is about 1,300 s, and at most about 1,780 s. Both
+projections are within the aim, so we took no further lever. The larger maximum step was not
+measured.
+
+## What was not compared
+
+- Only tt was compared for the wake and offset, and only tt and ss_cold for the conversion. The
+  offset was compared on 2 of the 12 samples. Nothing was compared at ff_hot.
+- The noise figure is not compared, since no change reaches the noise bench. The two-tone and model
+  benches did not change either.
+- The search bench replaces no figure of a row. It is a new row of the project's own, checked
+  against the sign of the IF at each strobe, and the fault's catch moved to it from `wake_time`.
+- No whole `signoff run` or `make test` was made with these changes, so the CPU and wall time above
+  are projections. CI's own account, printed by `.ci/run`, decides.
+
+The cmfb bench still gave the comparator a PB pin after the cell lost its port, so ngspice stopped
+on the instance and `cmfb_phase_margin` was not measured. The bench now matches the cell (phase
+margin 71.7, 68.7 and 74.6 deg at tt, ss_cold and ff_hot, as before).
