@@ -64,9 +64,8 @@ With `--only faults`, signoff also reruns every clean row as the faults' referen
 samples included. We stopped that reference run and the gm-mirror fault's run while the patched
 search runs went on, so that run's verdict is FAIL and says nothing of the catch itself. CI at
 3886977 spent 919 s on its faults, about what its three fault wakes took alone, so a whole run does
-not appear to repeat the clean rows. The clean column
-comes from `signoff sim signoff/cesmix.toml search` at the same commit. Whether signoff counts the
-fault as caught is left to the whole CI run.
+not appear to repeat the clean rows. The clean column comes from `signoff sim signoff/cesmix.toml
+search` at the same commit. Whether signoff counts the fault as caught is left to the whole CI run.
 
 ## CPU before and after
 
@@ -117,7 +116,8 @@ cores for about 6,900 s of rows, about 990 s if the runs pack well and at most a
 last wake starts last, then about 250 s of faults, the gm-mirror fault's model runs being the
 longest. With the build and the unit tests that is about 1,300 s, and at most about 1,780 s. Both
 projections are within the aim, so we took no further lever. The larger maximum step was not
-measured.
+measured. Once the block configurations run, they queue in at most two one-core lanes beside the
+core's, so the mixer's keeps six cores.
 
 ## What was not compared
 
