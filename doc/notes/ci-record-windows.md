@@ -26,6 +26,9 @@ print. CPU is user plus system time of the whole `signoff sim` call, from `/usr/
 | | enable to calibrated IF | wake, tt | 1099.31 ns | 1099.31 ns | 0.00 ns | 1 ns |
 | | IF common mode within 10 mV | wake, tt | 285.87 ns | 285.87 ns | 0.00 ns | 1 ns |
 | | supply current | wake, tt | 5.2102 mA | 5.2103 mA | 0.0001 mA | |
+| | gain after calibration | wake, ff_hot | 12.3796 dB | 12.3795 dB | 0.0000 dB | 0.05 dB |
+| | enable to calibrated IF | wake, ff_hot | 1099.31 ns | 1099.31 ns | 0.00 ns | 1 ns |
+| | IF common mode within 10 mV | wake, ff_hot | 259.58 ns | 259.58 ns | 0.00 ns | 1 ns |
 | offset ends at 1.375 us, two trimmed windows | offset after trim | offset, tt, sample 1 | 0.3993 mV | 0.3983 mV | 0.0009 mV | 0.1 mV |
 | | offset after trim | offset, tt, sample 2 | 0.1179 mV | 0.1201 mV | 0.0022 mV | 0.1 mV |
 | | offset before trim, final code | offset, tt, samples 1 and 2 | 2.0810 and 11.4298 mV, codes 33 and 38 | the same | 0 | 0.1 mV |
@@ -35,6 +38,9 @@ print. CPU is user plus system time of the whole `signoff sim` call, from `/usr/
 | | conversion gain | conversion, ss_cold | 14.7581 dB | 14.7581 dB | 0.0000 dB | 0.05 dB |
 | | three-point IIP3 | conversion, ss_cold | +3.5108 dBm | +3.4862 dBm | 0.0245 dB | 0.2 dB |
 | | gain with the IF displaced | conversion, ss_cold | 14.6013 dB | 14.6004 dB | 0.0008 dB | 0.05 dB |
+| | conversion gain | conversion, ff_hot | 12.3652 dB | 12.3651 dB | 0.0002 dB | 0.05 dB |
+| | three-point IIP3 | conversion, ff_hot | +3.4531 dBm | +3.4353 dBm | 0.0178 dB | 0.2 dB |
+| | gain with the IF displaced | conversion, ff_hot | 12.2632 dB | 12.2627 dB | 0.0005 dB | 0.05 dB |
 
 The wake and offset cuts only end a causal transient earlier, so the samples up to the new end are
 those of the long record. Their differences come from the windows alone: the wake's tone window is
@@ -44,7 +50,7 @@ conversion cut moves the gate offset ramps, so its windows start 100 ns after ea
 after the IF displacement. The offsets read back in the windows then move a little: at ss_cold,
 where R_B is highest, the zero window reads 0.40 mV where the long record read 0.07 mV, and the
 minus window -99.61 mV against -99.94 mV. The three-point estimate takes the offsets it reads back,
-and the IIP3 moves by 0.0245 dB at ss_cold and 0.0005 dB at tt.
+and the IIP3 moves by 0.0245 dB at ss_cold, 0.0178 dB at ff_hot and 0.0005 dB at tt.
 
 ## The crossed-comparator fault
 
@@ -69,13 +75,15 @@ search` at the same commit. Whether signoff counts the fault as caught is left t
 
 ## CPU before and after
 
-| Bench at tt | Record before | CPU before | Record after | CPU after | Time points before and after |
+| Bench and corner | Record before | CPU before | Record after | CPU after | Time points before and after |
 |---|---|---|---|---|---|
-| wake | 2.4 us | 482 s | 1.85 us | 392 s | 223,525 and 171,925 |
-| offset, per sample (samples 1 and 2) | 1.6 us | 316 s | 1.375 us | 302 s | 148,750 and 127,640 (mean) |
-| conversion | 4.95 us | 586 s | 2.655 us | 334 s | 334,604 and 179,609 |
-| crossed-comparator fault, per corner | a 2.4 us wake | 482 s | the 1.5 us search, LO held | 30 s | |
-| conversion at ss_cold | 4.95 us | 570 s | 2.655 us | 330 s | 327,893 and 176,344 |
+| wake, tt | 2.4 us | 482 s | 1.85 us | 392 s | 223,525 and 171,925 |
+| wake, ff_hot | 2.4 us | 504 s | 1.85 us | 391 s | 223,458 and 171,930 |
+| offset, tt, per sample (samples 1 and 2) | 1.6 us | 316 s | 1.375 us | 302 s | 148,750 and 127,640 (mean) |
+| conversion, tt | 4.95 us | 586 s | 2.655 us | 334 s | 334,604 and 179,609 |
+| conversion, ss_cold | 4.95 us | 570 s | 2.655 us | 330 s | 327,893 and 176,344 |
+| conversion, ff_hot | 4.95 us | 647 s | 2.655 us | 311 s | 336,971 and 181,034 |
+| crossed-comparator fault, tt | a 2.4 us wake | 482 s | the 1.5 us search, LO held | 30 s | |
 
 The offset samples after the cut ran beside more of the other simulations than the ones before,
 and their CPU per time point was about 10% higher. The time points show the cut's share better: 14%
@@ -83,15 +91,15 @@ fewer for the offset, 23% for the wake and 46% for the conversion.
 
 ## Projection of `make test`
 
-The projection takes the CPU at tt above, times each bench's corners and samples, for every bench
-that changed or that was measured here at the same commit. The benches that did not change and
+The projection takes the CPU above, times each bench's corners and samples (tt's figure for a corner
+that was not run), for every bench that changed or that was measured here at the same commit. The benches that did not change and
 were not run here keep their seconds from the run folders of the clean-clone run at d71d751.
 
 | Bench or check | Runs | Source | CPU |
 |---|---:|---|---:|
 | offset | 12 samples at tt | 302 s a sample, here | 3,618 s |
 | wake | 3 corners | 392 s at tt, here | 1,176 s |
-| conversion | 3 corners | 334 s at tt, here | 1,002 s |
+| conversion | 3 corners | measured at every corner, here | 975 s |
 | search | 3 corners | measured at every corner, here | 99 s |
 | crossed-comparator fault (search) | 3 corners | the same runs, patched | 99 s |
 | noise, cmfb and powerdown | 3, 3 and 1 | measured at every corner, here | 55 s |
@@ -101,14 +109,14 @@ were not run here keep their seconds from the run folders of the clean-clone run
 | gm-mirror fault (model) | 3 corners | d71d751 run folders | 532 s |
 | twotone | tt | d71d751 run folders | 241 s |
 | DRC, LVS and extraction of the core, the other faults, build and unit tests | | allowance | 250 s |
-| total | | | 8,301 s |
+| total | | | 8,274 s |
 
 That is within the 11,000 s aim and the 9,000 s goal. The d71d751 seconds are wall time of each
 run on a machine shared with other work, and they overstate CPU. The same long records cost 0.67
 (wake), 0.71 (conversion) and 0.69 (offset) of their d71d751 seconds here, and the core's conversion
 0.42, so the three benches taken from d71d751 may need about 1,000 s in place of 1,423 s and the
-total about 7,900 s. The wake was measured at tt alone, and the conversion cost the same at ss_cold
-as at tt.
+total about 7,850 s. The wake and the conversion cost about the same at every corner they were
+run at.
 
 The wall time follows from the lanes of `make test`. The core's configuration runs in its own lane
 on one core, about 500 s of conversions and its layout checks. The mixer's takes the other seven
@@ -116,13 +124,13 @@ cores for about 6,900 s of rows, about 990 s if the runs pack well and at most a
 last wake starts last, then about 250 s of faults, the gm-mirror fault's model runs being the
 longest. With the build and the unit tests that is about 1,300 s, and at most about 1,780 s. Both
 projections are within the aim, so we took no further lever. The larger maximum step was not
-measured. Once the block configurations run, they queue in at most two one-core lanes beside the
-core's, so the mixer's keeps six cores.
+measured. Once the block configurations run, they and the core's queue in at most two one-core
+lanes, so the mixer's keeps six cores.
 
 ## What was not compared
 
-- Only tt was compared for the wake and offset, and only tt and ss_cold for the conversion. The
-  offset was compared on 2 of the 12 samples. Nothing was compared at ff_hot.
+- The conversion was compared at every corner, the wake at tt and ff_hot, and the offset at tt on
+  2 of its 12 samples. The wake at ss_cold was not compared.
 - The noise figure is not compared, since no change reaches the noise bench. The two-tone and model
   benches did not change either.
 - The search bench replaces no figure of a row. It is a new row of the project's own, checked
