@@ -92,37 +92,35 @@ fewer for the offset, 23% for the wake and 46% for the conversion.
 ## Projection of `make test`
 
 The projection takes the CPU above, times each bench's corners and samples (tt's figure for a corner
-that was not run), for every bench that changed or that was measured here at the same commit. The benches that did not change and
-were not run here keep their seconds from the run folders of the clean-clone run at d71d751.
+that was not run). The first column takes the benches that did not change from the run folders of
+the clean-clone run at d71d751. Those seconds are wall time of each run on a machine shared with
+other work, and they overstate CPU: the long records cost here 0.67 (wake), 0.71 (conversion) and
+0.69 (offset) of their d71d751 seconds. The second column has every bench measured here, at tt
+with `signoff sim` at 5b7247e where it did not change.
 
-| Bench or check | Runs | Source | CPU |
-|---|---:|---|---:|
-| offset | 12 samples at tt | 302 s a sample, here | 3,618 s |
-| wake | 3 corners | 392 s at tt, here | 1,176 s |
-| conversion | 3 corners | measured at every corner, here | 975 s |
-| search | 3 corners | measured at every corner, here | 99 s |
-| crossed-comparator fault (search) | 3 corners | the same runs, patched | 99 s |
-| noise, cmfb and powerdown | 3, 3 and 1 | measured at every corner, here | 55 s |
-| flow and rtl | 1 each | measured, here | 81 s |
-| `signoff/core.toml` conversion | 3 corners | 166 s at tt, here | 498 s |
-| model | 3 corners | d71d751 run folders | 650 s |
-| gm-mirror fault (model) | 3 corners | d71d751 run folders | 532 s |
-| twotone | tt | d71d751 run folders | 241 s |
-| DRC, LVS and extraction of the core, the other faults, build and unit tests | | allowance | 250 s |
-| total | | | 8,274 s |
+| Bench or check | Runs | Source | CPU, unchanged from d71d751 | CPU, all measured here |
+|---|---:|---|---:|---:|
+| offset | 12 samples at tt | 302 s a sample | 3,618 s | 3,618 s |
+| wake | 3 corners | 392 s at tt, 391 s at ff_hot | 1,176 s | 1,176 s |
+| conversion | 3 corners | every corner | 975 s | 975 s |
+| search | 3 corners | every corner | 99 s | 99 s |
+| crossed-comparator fault (search) | 3 corners | the patched runs | 99 s | 99 s |
+| noise, cmfb and powerdown | 3, 3 and 1 | every run | 55 s | 55 s |
+| flow and rtl | 1 each | both | 81 s | 81 s |
+| `signoff/core.toml` conversion | 3 corners | 166 s at tt | 1,190 s | 498 s |
+| model | 3 corners | 153 s at tt | 650 s | 459 s |
+| gm-mirror fault (model) | 3 corners | the model's 153 s at tt | 532 s | 459 s |
+| twotone | tt | 173 s | 241 s | 173 s |
+| DRC, LVS and extraction of the core, the other faults, build and unit tests | | allowance | 250 s | 250 s |
+| total | | | 8,966 s | 7,942 s |
 
-That is within the 11,000 s aim and the 9,000 s goal. The d71d751 seconds are wall time of each
-run on a machine shared with other work, and they overstate CPU. The same long records cost 0.67
-(wake), 0.71 (conversion) and 0.69 (offset) of their d71d751 seconds here, and the core's conversion
-0.42, so the three benches taken from d71d751 may need about 1,000 s in place of 1,423 s and the
-total about 7,850 s. The wake and the conversion cost about the same at every corner they were
-run at.
+Both are within the 11,000 s aim and the 9,000 s goal.
 
 The wall time follows from the lanes of `make test`. The core's configuration runs in its own lane
 on one core, about 500 s of conversions and its layout checks. The mixer's takes the other seven
-cores for about 6,900 s of rows, about 990 s if the runs pack well and at most about 1,490 s if the
-last wake starts last, then about 250 s of faults, the gm-mirror fault's model runs being the
-longest. With the build and the unit tests that is about 1,300 s, and at most about 1,780 s. Both
+cores for about 6,600 s of rows, about 950 s if the runs pack well and at most about 1,400 s if the
+last wake starts last, then about 200 s of faults, the gm-mirror fault's model runs being the
+longest. With the build and the unit tests that is about 1,200 s, and at most about 1,650 s. Both
 projections are within the aim, so we took no further lever. The larger maximum step was not
 measured. Once the block configurations run, they and the core's queue in at most two one-core
 lanes, so the mixer's keeps six cores.
