@@ -95,8 +95,9 @@ The projection takes the CPU above, times each bench's corners and samples (tt's
 that was not run). The first column takes the benches that did not change from the run folders of
 the clean-clone run at d71d751. Those seconds are wall time of each run on a machine shared with
 other work, and they overstate CPU: the long records cost here 0.67 (wake), 0.71 (conversion) and
-0.69 (offset) of their d71d751 seconds. The second column has every bench measured here, at tt
-with `signoff sim` at 5b7247e where it did not change.
+0.69 (offset) of their d71d751 seconds. The second column has every bench measured here with
+`signoff sim`, the unchanged ones at tt, at commits from 5b7247e to ac40c4a, which change no
+circuit or deck that these runs use (cmfb after its fix at 5ff8566).
 
 | Bench or check | Runs | Source | CPU, unchanged from d71d751 | CPU, all measured here |
 |---|---:|---|---:|---:|
