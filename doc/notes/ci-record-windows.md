@@ -14,9 +14,10 @@ with the other cells from their schematics, as CI simulates them. "Before" is th
 script at 6d51e31, the commit ahead of the cuts, in a scratch copy of that commit built with
 `make all`. "After" is 407ff7a, which holds every cut (wake at 46da05d, offset at 9542c37,
 conversion at 407ff7a). The circuit of the two commits differs only by the comparator's PB port,
-which reached no device. Some "after" runs were made at later commits up to 831e921, whose wake,
-offset and conversion decks and post scripts equal those of 407ff7a. Each run was one `signoff sim signoff/cesmix.toml BENCH --corner C` with one
-ngspice thread, and the offset runs used `--samples 2`, which runs CI's samples 1 and 2. The figures
+which reached no device. Some "after" runs were made at later commits up to 24d5a69, whose wake,
+offset and conversion decks and post scripts equal those of 407ff7a. Each run was one
+`signoff sim signoff/cesmix.toml BENCH --corner C` with one ngspice thread, and the offset runs used
+`--samples 2`, which runs CI's samples 1 and 2. The figures
 below are the post scripts' own, read from the same records with more digits than the benches
 print. CPU is user plus system time of the whole `signoff sim` call, from `/usr/bin/time`, on this
 8-core machine while other simulations ran beside it.
