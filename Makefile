@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/cesmix.toml
 CORNER ?= tt
-BENCHES := conversion noise offset wake powerdown cmfb twotone model
+BENCHES := conversion noise offset wake search powerdown cmfb twotone model
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
