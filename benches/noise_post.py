@@ -29,13 +29,14 @@ RF_SOURCE = {"rfsp", "rfsn"}
 GATES = {"rfp", "rfn"}
 DRAINS = {"xdut_xcore_dp", "xdut_xcore_dn"}
 SOURCES = {"xdut_xcore_xgm_source_p", "xdut_xcore_xgm_source_n"}
+TAIL = {"xdut_xcore_xgm_tail"}
 GATE_BIAS = {"xdut_xcore_xgm_gate_bias", "xdut_xcore_xgm_replica_source"}
-PRE_SWITCH = RF_SOURCE | {"rfbp", "rfbn"} | GATES | DRAINS | SOURCES | GATE_BIAS
+PRE_SWITCH = RF_SOURCE | {"rfbp", "rfbn"} | GATES | DRAINS | SOURCES | TAIL | GATE_BIAS
 QUAD_GATES = {"xdut_lobp", "xdut_lobn"}
 LO_INPUT = {"losp", "losn", "lop", "lon"}
 
 # SHARE GROUPS, in the order printed
-GROUPS = ("source", "gm_pair", "sinks", "degeneration", "gate_bias", "replica", "pmos_loads", "load_resistors",
+GROUPS = ("source", "gm_pair", "tail", "degeneration", "gate_bias", "replica", "pmos_loads", "load_resistors",
           "cm_sense", "switches", "lo_buffer", "cmfb", "dac", "bench_load", "other")
 
 
@@ -67,8 +68,12 @@ def group_of(nets):
         return "bench_load" if nets <= IF_SIDE | {"0"} else "other"
     if nets & DRAINS and nets & GATES:
         return "gm_pair"
+    # Each R_deg/2 runs from one source to the tail. A sink on one source, as the stage had before
+    # its split, counts as tail.
     if nets & SOURCES:
-        return "degeneration" if nets >= SOURCES else "sinks"
+        return "degeneration" if nets & TAIL or nets >= SOURCES else "tail"
+    if nets & TAIL:
+        return "tail"
     if nets & GATE_BIAS:
         return "gate_bias" if nets & GATES else "replica"
     if nets & (QUAD_GATES | LO_INPUT) or inside(nets, "xdut_xlobuf_"):

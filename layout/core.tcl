@@ -75,7 +75,7 @@ proc via123 {x y} {
 }
 
 # source/drain stripe x, gate finger x
-proc pitch {l} {expr {$l < 0.5 ? 0.48 : 1.29}}
+proc pitch {l} {expr {$l < 0.5 ? 0.48 : $l + 0.29}}
 proc sx {cx nf l k} {expr {$cx + ($k - $nf / 2.0) * [pitch $l]}}
 proc fx {cx nf l j} {expr {$cx + ($j + 0.5 - $nf / 2.0) * [pitch $l]}}
 
@@ -160,62 +160,69 @@ rect metal3 -78 -3 47 0
 rect via1 -77.8 -1.3 46.8 -0.2
 rect via2 -77.8 -2.8 46.8 -0.2
 
-# GM SINKS
-# Two rows of 30 fingers, M3 (A, source_p) and M4 (B, source_n) drains interleaved so that both
-# have their centroid in the middle, sources on VSS between them, and a dummy gate at each end.
-set sink_nf 32
-set sink_rows {11.5 33.07}
-set sink_orders {ABBAABBABBAABBA BAABBAABAABBAAB}
-foreach cy $sink_rows order $sink_orders name {sink_lower sink_upper} {
-  place $name nfet_01v8 0 $cy w 20 l 1 nf $sink_nf
-  for {set k 1} {$k < $sink_nf} {incr k} {
-    set x [sx 0 $sink_nf 1 $k]
+# GM TAIL
+# Two rows of 30 fingers on the tail, drains facing each other across one met2 plate, sources on
+# VSS, and a dummy gate at each end.
+set tail_nf 32
+set tail_rows {11.5 33.07}
+foreach cy $tail_rows name {tail_lower tail_upper} side {1 -1} {
+  place $name nfet_01v8 0 $cy w 20 l 1 nf $tail_nf
+  for {set k 1} {$k < $tail_nf} {incr k} {
+    set x [sx 0 $tail_nf 1 $k]
     if {$k % 2} {
       tap $x [expr {$cy - 2}] [expr {$cy + 2}]
-    } elseif {[string index $order [expr {($k - 2) / 2}]] eq "A"} {
-      tap $x [expr {$cy + 4.5}] [expr {$cy + 8.5}]
     } else {
-      tap $x [expr {$cy - 8.5}] [expr {$cy - 4.5}]
+      tap $x {*}[lsort -real [list [expr {$cy + $side * 4.5}] [expr {$cy + $side * 8.5}]]]
     }
   }
-  rect metal2 -43.6 [expr {$cy + 4.5}] 19.51 [expr {$cy + 8.5}]
-  rect metal2 -19.51 [expr {$cy - 8.5}] 43.6 [expr {$cy - 4.5}]
   rect metal2 -45.5 [expr {$cy - 2}] 45.5 [expr {$cy + 2}]
-  via2 -43.6 [expr {$cy + 6.5}] 3.4
-  via2 43.6 [expr {$cy - 6.5}] 3.4
   via2 -45.5 $cy 3.4
   via2 45.5 $cy 3.4
-  foreach k [list 0 $sink_nf] {dummy_stripe 0 $cy $sink_nf 1 $k}
-  foreach j [list 0 [expr {$sink_nf - 1}]] {dummy_gate nfet 0 $cy 20 $sink_nf 1 $j}
-  foreach side {1 -1} {
-    set y [gate_bar nfet 0 $cy 20 $sink_nf 1 $side 1 [expr {$sink_nf - 2}]]
-    set x [fx 0 $sink_nf 1 1]
+  foreach k [list 0 $tail_nf] {dummy_stripe 0 $cy $tail_nf 1 $k}
+  foreach j [list 0 [expr {$tail_nf - 1}]] {dummy_gate nfet 0 $cy 20 $tail_nf 1 $j}
+  foreach gate_side {1 -1} {
+    set y [gate_bar nfet 0 $cy 20 $tail_nf 1 $gate_side 1 [expr {$tail_nf - 2}]]
+    set x [fx 0 $tail_nf 1 1]
     via1 $x $y
     rect metal2 -42 [expr {$y - 0.16}] $x [expr {$y + 0.16}]
     via2 -42 $y
   }
 }
+rect metal2 -18.22 16.0 18.22 28.57
 rect metal3 -42.2 1.2 -41.8 43.4
-rect metal3 -44 14 -43.2 59
-rect metal3 43.2 2.8 44 59
 rect metal3 -46.5 -3 -44.5 104
 rect metal3 44.5 -3 46.5 100
 
-# sink guard ring to VSS
+# tail guard ring to VSS
 ring_strap -21.2 21.2 0.715
 rect metal1 -21.26 0 21.26 0.715
 foreach y {22.285 43.855} {ring_to_vss -21.2 21.2 $y}
 
 # DEGENERATION
-# R1 is turned so that source_p and source_n leave it on opposite sides.
-place r_degeneration res_high_po_5p73 0 48.5 l 1 turn 90
-via1_area -2.4 46.0 -0.65 51.0
-via1_area 0.65 46.0 2.4 51.0
-rect metal2 -43.6 47.5 -0.65 49.5
-rect metal2 0.65 47.5 43.6 49.5
-via2 -43.6 48.5 1.6
-via2 43.6 48.5 1.6
-rect locali -1 43.85 1 45.07
+# Four units of R_deg/2 in PNNP order, tail at the bottom. The P tops join on met2 and reach
+# source_p on the left riser, the N tops on met3 and reach source_n on the right.
+place r_degeneration res_high_po_5p73 0 48.5 l 1 nx 4
+foreach x {-9.315 -3.105 3.105 9.315} {
+  via1_area [expr {$x - 2.6}] 46.2 [expr {$x + 2.6}] 47.8
+  via2_area [expr {$x - 0.5}] 46.3 [expr {$x + 0.5}] 47.7
+  rect metal3 [expr {$x - 0.55}] 24.8 [expr {$x + 0.55}] 47.75
+  via2_area [expr {$x - 0.5}] 25.0 [expr {$x + 0.5}] 28.3
+}
+rect metal2 -12.0 46.15 12.0 47.85
+foreach x {-9.315 9.315} {
+  via1_area [expr {$x - 2.6}] 49.2 [expr {$x + 2.6}] 50.8
+  rect metal2 [expr {$x - 2.63}] 49.17 [expr {$x + 2.63}] 53.0
+}
+rect metal2 -43.6 52.2 11.945 53.0
+via2 -43.6 52.6 0.4
+foreach x {-3.105 3.105} {
+  via1_area [expr {$x - 2.6}] 49.2 [expr {$x + 2.6}] 50.8
+  via2_area [expr {$x - 2.55}] 49.3 [expr {$x + 2.55}] 50.7
+}
+rect metal3 -5.7 49.2 44.0 50.8
+rect metal3 -44.0 51.9 -43.2 59
+rect metal3 43.2 49.2 44.0 59
+rect locali -1 43.85 1 45.3
 
 # GM PAIR
 # Units of two fingers, M1 (A) and M2 (B) in ABBAABBA between dummy units. Each unit's two gate
@@ -260,21 +267,30 @@ rect metal4 -54.255 68.9 5.45 69.7
 ring_to_vss -10.5 10.5 53.215
 
 # QUAD
-# One diffusion of 24 fingers, the right half mirroring the left, so every switch has its
-# centroid in the middle. Gates contacted below the channel are LOBP on the left and LOBN on the
-# right, those above the reverse.
+# One diffusion of 28 fingers, 24 active between two dummy gates at each end, the right half
+# mirroring the left, so every switch has its centroid in the middle and no active finger is an
+# edge finger. Gates contacted below the channel are LOBP on the left and LOBN on the right, those
+# above the reverse. The dummy gates and the two outer stripes at each end are on VSS.
 set quad_y 77.0
-place quad nfet_01v8 0 $quad_y w 10 l 0.15 nf 24
+set quad_nf 28
+place quad nfet_01v8 0 $quad_y w 10 l 0.15 nf $quad_nf
 array set quad_track {IFP {79.6 81.4} IFN {77.4 79.2} DP {74.8 76.6} DN {72.6 74.4}}
 set quad_nets {IFP DP IFN DN}
-for {set k 0} {$k <= 24} {incr k} {
-  set net [lindex $quad_nets [expr {min($k, 24 - $k) % 4}]]
-  tap [sx 0 24 0.15 $k] {*}$quad_track($net)
+for {set k 2} {$k <= 26} {incr k} {
+  set net [lindex $quad_nets [expr {min($k - 2, 26 - $k) % 4}]]
+  tap [sx 0 $quad_nf 0.15 $k] {*}$quad_track($net)
 }
-rect metal2 -12.5 79.6 5.92 81.4
-rect metal2 -5.92 77.4 12.5 79.2
-rect metal2 -11.0 74.8 5.92 76.6
-rect metal2 -5.92 72.6 11.0 74.4
+foreach k [list 0 $quad_nf] {dummy_stripe 0 $quad_y $quad_nf 0.15 $k}
+foreach {k ring} {1 -7.29 27 7.29} {
+  rect locali [sx 0 $quad_nf 0.15 $k] [expr {$quad_y - 1}] $ring [expr {$quad_y + 1}]
+}
+foreach j {0 1 26 27} {dummy_gate nfet 0 $quad_y 10 $quad_nf 0.15 $j}
+
+# Every track runs past both LO risers, so each LO line crosses all four alike.
+rect metal2 -12.5 79.6 10.2 81.4
+rect metal2 -10.2 77.4 12.5 79.2
+rect metal2 -11.0 74.8 10.2 76.6
+rect metal2 -10.2 72.6 11.0 74.4
 
 # DP and DN risers, 11.2 um between vias on both
 foreach {x bottom} {-11.0 64.5 11.0 62.1} {
@@ -284,18 +300,18 @@ foreach {x bottom} {-11.0 64.5 11.0 62.1} {
   rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.69}] [expr {$x + 0.2}] [expr {$top + 0.69}]
 }
 
-gate_bar nfet 0 $quad_y 10 24 0.15 -1 0 10
-gate_bar nfet 0 $quad_y 10 24 0.15 -1 12 22
-gate_bar nfet 0 $quad_y 10 24 0.15 1 1 11
-gate_bar nfet 0 $quad_y 10 24 0.15 1 13 23
-foreach {j x} {0 -9.5 22 9.5} {
-  set y [gate_via nfet 0 $quad_y 10 24 0.15 $j]
-  rect metal2 [fx 0 24 0.15 $j] [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+gate_bar nfet 0 $quad_y 10 $quad_nf 0.15 -1 2 12
+gate_bar nfet 0 $quad_y 10 $quad_nf 0.15 -1 14 24
+gate_bar nfet 0 $quad_y 10 $quad_nf 0.15 1 3 13
+gate_bar nfet 0 $quad_y 10 $quad_nf 0.15 1 15 25
+foreach {j x} {2 -9.5 24 9.5} {
+  set y [gate_via nfet 0 $quad_y 10 $quad_nf 0.15 $j]
+  rect metal2 [fx 0 $quad_nf 0.15 $j] [expr {$y - 0.16}] $x [expr {$y + 0.16}]
   via2 $x $y
 }
-foreach {j line} {1 85.2 11 85.2 13 84.2 23 84.2} {
-  set x [fx 0 24 0.15 $j]
-  set y [gate_via nfet 0 $quad_y 10 24 0.15 $j]
+foreach {j line} {3 85.2 13 85.2 15 84.2 25 84.2} {
+  set x [fx 0 $quad_nf 0.15 $j]
+  set y [gate_via nfet 0 $quad_y 10 $quad_nf 0.15 $j]
   rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $line
   via2 $x $line
 }
@@ -314,17 +330,8 @@ rect metal4 -45.7 86.2 45.7 86.7
 via3 -45.5 86.45
 via3 45.5 86.45
 
-foreach {name cx k} {quad_dummy_left -7.38 0 quad_dummy_right 7.38 2} {
-  place $name nfet_01v8 $cx $quad_y w 10 l 0.15 nf 2
-  rect locali [expr {$cx - 0.565}] [expr {$quad_y - 0.4}] [expr {$cx + 0.565}] [expr {$quad_y + 0.4}]
-  dummy_stripe $cx $quad_y 2 0.15 $k
-  foreach j {0 1} {dummy_gate nfet $cx $quad_y 10 2 0.15 $j}
-  # substrate tie down to the pair's guard ring
-  rect locali [expr {$cx - 0.5}] 66.75 [expr {$cx + 0.5}] 71.25
-}
-
 # quad rings to VSS below and above
-foreach y {71.215 82.785} {ring_to_vss -8.3 8.3 $y}
+foreach y {71.215 82.785} {ring_to_vss -7.2 7.2 $y}
 
 # IF LOAD RESISTORS
 # Each R_L is two halves in series, those of IFP (A) and IFN (B) in ABBA order between dummies.
@@ -363,53 +370,56 @@ foreach {x bottom} {-12.5 80.5 12.5 78.3} {
 }
 
 # PMOS SOURCES
-# M1 (A, IFP) and M2 (B, IFN) drains in ABBA order across one row, VDD sources between them.
-set pmos_y 115.0
-set pmos_nf 66
-place load_pmos pfet_01v8 0 $pmos_y w 20 l 1 nf $pmos_nf
-set pmos_order [string repeat ABBA 8]
-for {set k 1} {$k < $pmos_nf} {incr k} {
-  set x [sx 0 $pmos_nf 1 $k]
-  if {$k % 2} {
-    tap $x 119.0 123.5
-  } elseif {[string index $pmos_order [expr {($k - 2) / 2}]] eq "A"} {
-    tap $x 114.5 117.5
-  } else {
-    tap $x 110.5 113.5
+# Two rows, M1 (A, IFP) and M2 (B, IFN) drains in ABBA order across each, VDD sources between them.
+# The upper row's drains reach the IF spines, the lower row's also the IF risers.
+set pmos_nf 34
+set pmos_l 2
+set pmos_order [string repeat ABBA 4]
+foreach pmos_y {115.0 136.66} name {load_pmos_lower load_pmos_upper} {
+  place $name pfet_01v8 0 $pmos_y w 20 l $pmos_l nf $pmos_nf
+  for {set k 1} {$k < $pmos_nf} {incr k} {
+    set x [sx 0 $pmos_nf $pmos_l $k]
+    if {$k % 2} {
+      tap $x [expr {$pmos_y + 4}] [expr {$pmos_y + 8.5}]
+    } elseif {[string index $pmos_order [expr {($k - 2) / 2}]] eq "A"} {
+      tap $x [expr {$pmos_y - 0.5}] [expr {$pmos_y + 2.5}]
+    } else {
+      tap $x [expr {$pmos_y - 4.5}] [expr {$pmos_y - 1.5}]
+    }
   }
+  rect metal2 -37.0 [expr {$pmos_y + 4}] 37.0 [expr {$pmos_y + 8.5}]
+  rect metal2 -44.7 [expr {$pmos_y - 0.5}] 34.51 [expr {$pmos_y + 2.5}]
+  rect metal2 -29.93 [expr {$pmos_y - 4.5}] 44.7 [expr {$pmos_y - 1.5}]
+  foreach k [list 0 $pmos_nf] {dummy_stripe 0 $pmos_y $pmos_nf $pmos_l $k}
+  foreach j [list 0 [expr {$pmos_nf - 1}]] {dummy_gate pfet 0 $pmos_y 20 $pmos_nf $pmos_l $j}
+  foreach side {1 -1} {
+    set y [gate_bar pfet 0 $pmos_y 20 $pmos_nf $pmos_l $side 1 [expr {$pmos_nf - 2}]]
+    set x [fx 0 $pmos_nf $pmos_l [expr {$pmos_nf - 2}]]
+    via1 $x $y
+    rect metal2 $x [expr {$y - 0.16}] 43.7 [expr {$y + 0.16}]
+    via2 43.7 $y
+  }
+  foreach x {-35 -20 20 35} {via2 $x [expr {$pmos_y + 6.25}] 3.6}
 }
-rect metal2 -41.44 119.0 41.44 123.5
-rect metal2 -44.7 114.5 40.16 117.5
-rect metal2 -40.16 110.5 44.7 113.5
-foreach k [list 0 $pmos_nf] {dummy_stripe 0 $pmos_y $pmos_nf 1 $k}
-foreach j [list 0 [expr {$pmos_nf - 1}]] {dummy_gate pfet 0 $pmos_y 20 $pmos_nf 1 $j}
-foreach side {1 -1} {
-  set y [gate_bar pfet 0 $pmos_y 20 $pmos_nf 1 $side 1 [expr {$pmos_nf - 2}]]
-  set x [fx 0 $pmos_nf 1 [expr {$pmos_nf - 2}]]
-  via1 $x $y
-  rect metal2 $x [expr {$y - 0.16}] 43.7 [expr {$y + 0.16}]
-  via2 43.7 $y
-}
-rect metal3 43.5 104.5 43.9 125.5
+rect metal3 43.5 104.5 43.9 147.2
 foreach x {-35 -20 20 35} {
-  via2 $x 121.25 3.6
-  rect metal3 [expr {$x - 0.5}] 119.0 [expr {$x + 0.5}] 128.3
+  rect metal3 [expr {$x - 0.5}] 119.0 [expr {$x + 0.5}] 149.96
 }
 
 # ring sides up to the VDD rail
-foreach x {-43.14 43.14} {
-  rect viali [expr {$x - 0.085}] 104.3 [expr {$x + 0.085}] 125.4
-  rect metal1 [expr {$x - 0.115}] 104.24 [expr {$x + 0.115}] 125.83
+foreach x {-39.5 39.5} {
+  rect viali [expr {$x - 0.085}] 104.3 [expr {$x + 0.085}] 147.06
+  rect metal1 [expr {$x - 0.115}] 104.24 [expr {$x + 0.115}] 147.49
 }
 
 # VDD RAIL
 # Metal1 and metal2 run on over the caps to the replica's source.
-ring_strap -43.1 43.1 125.83
-rect metal1 -77.8 125.715 43.3 128.3
-rect metal2 -77.8 126.0 43.3 128.3
-rect metal3 -43.3 126.0 43.3 128.3
-rect via1 -77.6 126.2 43.1 128.1
-rect via2 -43.1 126.2 43.1 128.1
+ring_strap -39.4 39.4 147.49
+rect metal1 -77.8 147.375 43.3 149.96
+rect metal2 -77.8 147.66 43.3 149.96
+rect metal3 -43.3 147.66 43.3 149.96
+rect via1 -77.6 147.86 43.1 149.76
+rect via2 -43.1 147.86 43.1 149.76
 
 # IF CAPACITORS
 # Two units per side. The P units are flipped so that the met4 strips of their bottom plates
@@ -418,41 +428,41 @@ foreach {side cx flip spine} {p -59.5 1 -44.7 n 59.5 0 44.7} {
   place c_if_${side}_lower cap_mim_m3_1 $cx 91.0 w 24.69 l 24.69 flip $flip
   place c_if_${side}_upper cap_mim_m3_1 $cx 117.0 w 24.69 l 24.69 flip $flip
   rect metal3 [expr {$cx - 13.275}] 103.5 [expr {$cx + 13.275}] 104.5
-  rect metal4 [expr {$spine - 0.4}] 89.0 [expr {$spine + 0.4}] 133.8
+  rect metal4 [expr {$spine - 0.4}] 89.0 [expr {$spine + 0.4}] 155.5
   foreach y {91.0 117.0} {
     rect metal4 [expr {$spine < 0 ? -47.5 : 47.5}] [expr {$y - 2}] $spine [expr {$y + 2}]
   }
 }
-via2 -44.7 116.0 2.2
-via3 -44.7 116.0 2.2
-via2 44.7 112.0 2.2
-via3 44.7 112.0 2.2
+foreach {x y} {-44.7 116.0 44.7 112.0 -44.7 137.66 44.7 133.66} {
+  via2 $x $y 2.2
+  via3 $x $y 2.2
+}
 
 # COMMON-MODE SENSE
 # R3 (IFP to CMS) and R4 (CMS to IFN) in the middle of one array of four, dummies outside.
-place r_sense res_high_po_0p35 0 133.0 l 63.5 nx 4 turn 90
-via1 -33.4 133.415
-via1 -32.0 132.585
-via1 32.0 133.415
-via1 33.4 132.585
-rect metal2 -44.7 133.255 -33.4 133.575
-rect metal2 33.4 132.425 44.7 132.745
-foreach {x y} {-44.7 133.415 44.7 132.585} {
+place r_sense res_high_po_0p35 0 154.66 l 63.5 nx 4 turn 90
+via1 -33.4 155.075
+via1 -32.0 154.245
+via1 32.0 155.075
+via1 33.4 154.245
+rect metal2 -44.7 154.915 -33.4 155.235
+rect metal2 33.4 154.085 44.7 154.405
+foreach {x y} {-44.7 155.075 44.7 154.245} {
   via2 $x $y
   via3 $x $y
   rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
-rect metal2 -32.16 132.585 -31.84 136.66
-rect metal2 -32.16 136.2 32.16 136.66
-rect metal2 31.84 133.415 32.16 136.66
-foreach y {131.755 134.245} {
+rect metal2 -32.16 154.245 -31.84 158.32
+rect metal2 -32.16 157.86 32.16 158.32
+rect metal2 31.84 155.075 32.16 158.32
+foreach y {153.415 155.905} {
   rect locali -34.4 [expr {$y - 0.175}] -33.78 [expr {$y + 0.175}]
   rect locali 33.78 [expr {$y - 0.175}] 34.4 [expr {$y + 0.175}]
 }
-ring_strap -29.0 29.0 131.015
-via12 -29.0 131.015
-rect metal3 -47.0 130.8 -29.0 131.23
-rect metal3 -47.0 129.3 -46.3 131.23
+ring_strap -29.0 29.0 152.675
+via12 -29.0 152.675
+rect metal3 -47.0 152.46 -29.0 152.89
+rect metal3 -47.0 129.3 -46.3 152.89
 
 # REPLICA AND GATE BIAS
 place m_replica_source pfet_01v8 -68.0 31.0 w 47 l 1 nf 8
@@ -462,7 +472,7 @@ for {set k 0} {$k <= 8} {incr k} {
 }
 rect metal2 -77.8 41.0 -63.81 51.0
 rect metal2 -73.32 11.0 -59.5 21.0
-rect metal2 -77.8 41.0 -76.8 128.3
+rect metal2 -77.8 41.0 -76.8 149.96
 foreach side {1 -1} {
   set y [gate_bar pfet -68.0 31.0 47 8 1 $side 0 7]
   set x [fx -68.0 8 1 7]
@@ -489,14 +499,14 @@ via2 -59.5 16.0 8.0
 via2 -59.5 50.5 2.0
 rect metal3 -59.7 11.8 -59.3 51.7
 
-place r_replica res_high_po_5p73 -55.0 22.0 l 12.97
-via1_area -53.6 28.6 -52.4 30.2
-rect metal2 -53.3 28.6 -52.7 47.0
+place r_replica res_high_po_5p73 -55.0 24.3 l 17.6
+via1_area -53.6 33.2 -52.4 34.9
+rect metal2 -53.3 33.2 -52.7 47.0
 via1_area -55.6 13.8 -54.4 15.4
 rect metal2 -55.5 0 -54.5 15.4
-ring_strap -58.3 -51.7 12.87
+ring_strap -58.3 -51.7 12.855
 rect metal1 -58.3 0 -57.3 12.87
-rect locali -56.0 31.0 -55.6 41.3
+rect locali -56.0 35.6 -55.6 41.3
 
 place r_gate res_high_po_1p41 -55.0 66.0 l 7.5 nx 2
 foreach x {-55.945 -54.055} {
@@ -511,11 +521,11 @@ rect locali -56.0 54.7 -55.6 59.75
 
 # PORTS
 pin VSS metal1 0 -0.75
-pin VDD metal1 0 127.0
+pin VDD metal1 0 148.7
 pin NB metal3 -42.0 20.0
 pin PB metal3 -60.5 30.0
 pin PG metal3 43.7 115.0
-pin CMS metal2 0 136.43
+pin CMS metal2 0 158.09
 pin LOBP metal3 -7.0 84.2
 pin LOBN metal3 7.0 85.2
 pin RFP metal4 -30.0 68.0

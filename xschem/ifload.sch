@@ -6,7 +6,7 @@ S {}
 E {}
 T {R_L ~1.4 kohm, about a quarter of the current; gain held near 13.5 dB so the IF swing fits} 60 -300 0 0 0.2 0.2 {}
 T {R_L as two 5.07 um halves in series for the ABBA layout; every half adds a head, so not 11.4 / 2} 60 -275 0 0 0.2 0.2 {}
-T {~1.1 mA source; W = 640 keeps V_SD 0.1 V over Vdsat with 0.15 V of IF swing} 550 -250 0 0 0.2 0.2 {}
+T {~1.1 mA source; L = 2 for a larger overdrive and less noise current, V_SD still 0.1 V over Vdsat at ss_cold} 550 -250 0 0 0.2 0.2 {}
 T {60 kohm CM sense, light against R_L} 880 300 0 0 0.2 0.2 {}
 T {2.5 pF per side, IF pole ~25 MHz with the wiring and load} -250 520 0 0 0.2 0.2 {}
 T {two 24.69 um units per side, the area and rim of one 35 um plate; a unit is at most 30 um} -250 545 0 0 0.2 0.2 {}
@@ -71,8 +71,8 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 240 40 0 0 {name=R1 L=5.07 model=res_high_
 C {sky130_fd_pr/res_high_po_2p85.sym} 240 -100 0 0 {name=R5 L=5.07 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1160 40 0 0 {name=R2 L=5.07 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1160 -100 0 0 {name=R6 L=5.07 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 1 {name=M1 L=1 W=640 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M2 L=1 W=640 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 1 {name=M1 L=2 W=640 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M2 L=2 W=640 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 580 220 0 0 {name=R3 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 820 220 0 1 {name=R4 L=63.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 250 0 0 {name=C1 model=cap_mim_m3_1 W=24.69 L=24.69 MF=1 spiceprefix=X}
