@@ -286,11 +286,10 @@ foreach {k ring} {1 -7.29 27 7.29} {
 }
 foreach j {0 1 26 27} {dummy_gate nfet 0 $quad_y 10 $quad_nf 0.15 $j}
 
-# Every track runs past both LO risers, so each LO line crosses all four alike.
-rect metal2 -12.5 79.6 10.2 81.4
-rect metal2 -10.2 77.4 12.5 79.2
-rect metal2 -11.0 74.8 10.2 76.6
-rect metal2 -10.2 72.6 11.0 74.4
+# Every track runs past both LO risers to the same length on both sides, so each LO line crosses
+# all four alike.
+foreach net {IFP IFN} {rect metal2 -12.69 {*}[lindex $quad_track($net) 0] 12.69 {*}[lindex $quad_track($net) 1]}
+foreach net {DP DN} {rect metal2 -11.19 {*}[lindex $quad_track($net) 0] 11.19 {*}[lindex $quad_track($net) 1]}
 
 # DP and DN risers, 11.2 um between vias on both
 foreach {x bottom} {-11.0 64.5 11.0 62.1} {
@@ -321,9 +320,11 @@ rect metal3 9.3 71.5 9.7 85.4
 rect metal3 -5.23 85.0 9.7 85.4
 
 # LO shield
-# VSS on met3 between the LO and IF risers, closed on met4 above the LO lines.
-foreach x {-11.0 11.0} {
+# VSS on met3 between the LO risers and the IF and DP/DN risers, closed on met4 above the LO lines.
+foreach x {-11.0 11.0} side {-1 1} {
   rect metal3 [expr {$x - 0.2}] 77.2 [expr {$x + 0.2}] 86.7
+  rect metal3 [expr {$side * 10.2}] 70.8 [expr {$side * 10.5}] 77.6
+  rect metal3 [expr {$side * 10.2}] 77.2 [expr {$side * 11.2}] 77.6
   via3 $x 86.45
 }
 rect metal4 -45.7 86.2 45.7 86.7
