@@ -213,15 +213,15 @@ foreach x {-9.315 9.315} {
   via1_area [expr {$x - 2.6}] 49.2 [expr {$x + 2.6}] 50.8
   rect metal2 [expr {$x - 2.63}] 49.17 [expr {$x + 2.63}] 53.0
 }
-rect metal2 -43.6 52.2 11.945 53.0
-via2 -43.6 52.6 0.4
+rect metal2 -44.1 51.3 11.945 53.0
+via2_area -44.05 51.4 -43.05 52.9
 foreach x {-3.105 3.105} {
   via1_area [expr {$x - 2.6}] 49.2 [expr {$x + 2.6}] 50.8
   via2_area [expr {$x - 2.55}] 49.3 [expr {$x + 2.55}] 50.7
 }
-rect metal3 -5.7 49.2 44.0 50.8
-rect metal3 -44.0 51.9 -43.2 59
-rect metal3 43.2 49.2 44.0 59
+rect metal3 -5.7 49.2 44.15 50.8
+rect metal3 -44.15 51.3 -42.95 59
+rect metal3 42.95 49.2 44.15 59
 rect locali -1 43.85 1 45.3
 
 # GM PAIR
@@ -256,12 +256,12 @@ for {set unit 0} {$unit < 10} {incr unit} {
   rect metal3 [expr {$cx - 0.2}] 53.68 [expr {$cx + 0.2}] $line
   via3 $cx $line
 }
-rect metal2 -11.0 63.6 7.99 65.4
-rect metal2 -7.99 61.2 11.0 63.0
-rect metal2 -43.6 57.0 7.99 58.8
-rect metal2 -7.99 54.6 43.6 56.4
-via2 -43.6 57.9 1.4
-via2 43.6 55.5 1.4
+rect metal2 -11.6 63.6 7.99 65.4
+rect metal2 -7.99 61.2 11.6 63.0
+rect metal2 -44.1 57.0 7.99 58.8
+rect metal2 -7.99 54.6 44.1 56.4
+via2_area -44.05 57.15 -43.05 58.65
+via2_area 43.05 54.75 44.05 56.25
 rect metal4 -56.145 67.6 7.55 68.4
 rect metal4 -54.255 68.9 5.45 69.7
 ring_to_vss -10.5 10.5 53.215
@@ -288,15 +288,14 @@ foreach j {0 1 26 27} {dummy_gate nfet 0 $quad_y 10 $quad_nf 0.15 $j}
 
 # Every track runs past both LO risers to the same length on both sides, so each LO line crosses
 # all four alike.
-foreach net {IFP IFN} {rect metal2 -12.69 {*}[lindex $quad_track($net) 0] 12.69 {*}[lindex $quad_track($net) 1]}
-foreach net {DP DN} {rect metal2 -11.19 {*}[lindex $quad_track($net) 0] 11.19 {*}[lindex $quad_track($net) 1]}
+foreach net {IFP IFN} {rect metal2 -12.9 {*}[lindex $quad_track($net) 0] 12.9 {*}[lindex $quad_track($net) 1]}
+foreach net {DP DN} {rect metal2 -11.6 {*}[lindex $quad_track($net) 0] 11.6 {*}[lindex $quad_track($net) 1]}
 
 # DP and DN risers, 11.2 um between vias on both
-foreach {x bottom} {-11.0 64.5 11.0 62.1} {
+foreach {x bottom} {-11.2 64.5 11.2 62.1} {
   set top [expr {$bottom + 11.2}]
-  via2 $x $bottom 1.0
-  via2 $x $top 1.0
-  rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.69}] [expr {$x + 0.2}] [expr {$top + 0.69}]
+  foreach y [list $bottom $top] {via2_area [expr {$x - 0.35}] [expr {$y - 0.75}] [expr {$x + 0.35}] [expr {$y + 0.75}]}
+  rect metal3 [expr {$x - 0.4}] [expr {$bottom - 0.8}] [expr {$x + 0.4}] [expr {$top + 0.8}]
 }
 
 gate_bar nfet 0 $quad_y 10 $quad_nf 0.15 -1 2 12
@@ -323,8 +322,8 @@ rect metal3 -5.23 85.0 9.7 85.4
 # VSS on met3 between the LO risers and the IF and DP/DN risers, closed on met4 above the LO lines.
 foreach x {-11.0 11.0} side {-1 1} {
   rect metal3 [expr {$x - 0.2}] 77.2 [expr {$x + 0.2}] 86.7
-  rect metal3 [expr {$side * 10.2}] 70.8 [expr {$side * 10.5}] 77.6
-  rect metal3 [expr {$side * 10.2}] 77.2 [expr {$side * 11.2}] 77.6
+  rect metal3 [expr {$side * 10.15}] 70.8 [expr {$side * 10.45}] 77.6
+  rect metal3 [expr {$side * 10.15}] 77.2 [expr {$side * 11.2}] 77.6
   via3 $x 86.45
 }
 rect metal4 -45.7 86.2 45.7 86.7
@@ -343,9 +342,9 @@ rect metal2 -4.995 88.6 4.995 90.3
 rect metal1 -1.665 88.6 1.665 90.3
 foreach {cx riser} {-4.995 -12.5 1.665 12.5} {
   via1_area [expr {$cx - 1.2}] 95.7 [expr {$cx + 1.2}] 97.4
-  rect metal2 [expr {$cx - 1.2}] 97.4 [expr {$cx + 1.2}] 98.3
-  rect metal2 $cx 97.7 $riser 98.3
-  via2 $riser 98.0
+  rect metal2 [expr {$cx - 1.2}] 97.4 [expr {$cx + 1.2}] 98.6
+  rect metal2 $cx 97.7 $riser 98.6
+  via2_area [expr {$riser - 0.35}] 97.75 [expr {$riser + 0.35}] 98.55
 }
 foreach cx {-1.665 4.995} {
   via1_area [expr {$cx - 1.2}] 95.7 [expr {$cx + 1.2}] 97.4
@@ -361,13 +360,14 @@ foreach cx {-8.325 8.325} {
 foreach y {87.82 98.18} {ring_to_vss -10.2 10.2 $y}
 
 # IF RISERS
-# Both are 34.6 um between vias. The upper vias are short because the PMOS drain tracks are
-# 4.0 um apart and the quad's only 2.2 um.
-foreach {x bottom} {-12.5 80.5 12.5 78.3} {
+# Both are 34.6 um between vias. The upper via arrays sit on the side of the PMOS drain track
+# away from the other side's track.
+foreach {x bottom side} {-12.5 80.5 1 12.5 78.3 -1} {
   set top [expr {$bottom + 34.6}]
-  via2 $x $bottom 1.4
-  via2 $x $top 0.6
-  rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.89}] [expr {$x + 0.2}] [expr {$top + 0.49}]
+  via2_area [expr {$x - 0.35}] [expr {$bottom - 0.75}] [expr {$x + 0.35}] [expr {$bottom + 0.75}]
+  set upper [lsort -real [list [expr {$top - $side * 0.45}] [expr {$top + $side * 1.05}]]]
+  via2_area [expr {$x - 0.35}] [lindex $upper 0] [expr {$x + 0.35}] [lindex $upper 1]
+  rect metal3 [expr {$x - 0.4}] [expr {$bottom - 0.8}] [expr {$x + 0.4}] [expr {[lindex $upper 1] + 0.05}]
 }
 
 # PMOS SOURCES
