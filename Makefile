@@ -95,9 +95,11 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< >$(@D)/core.log 2>&1
 	@test -s $@ || { echo "Magic wrote no $@ (see $(@D)/core.log)"; exit 1; }
 
-# The plot of the drawn core in doc/ is redrawn from the GDS that this writes
-layout: netlists build/layout/core.gds build/netlists/core.spice
+# The plot of the drawn core in doc/ is redrawn from the GDS that this writes. The couplings from
+# LOBP and LOBN to DP, DN, IFP and IFN come from a Magic extraction of their own.
+layout: setup netlists build/layout/core.gds build/netlists/core.spice
 	signoff run signoff/core.toml
+	$(VENV)/bin/python layout/couplings.py
 	$${PYTHON_EXE:?PYTHON_EXE names the Python that has the klayout module} layout/plot.py
 
 # DATASHEET
