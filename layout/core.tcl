@@ -220,51 +220,84 @@ foreach x {-3.105 3.105} {
   via2_area [expr {$x - 2.55}] 49.3 [expr {$x + 2.55}] 50.7
 }
 rect metal3 -5.7 49.2 44.15 50.8
-rect metal3 -44.15 51.3 -42.95 59
-rect metal3 42.95 49.2 44.15 59
+rect metal3 -44.15 51.3 -42.95 61.8
+rect metal3 42.95 49.2 44.15 60.9
 rect locali -1 43.85 1 45.3
 
 # GM PAIR
-# Units of two fingers, M1 (A) and M2 (B) in ABBAABBA between dummy units. Each unit's two gate
-# contacts meet on a met3 riser that lands on its input line on met4.
-set pair_y 60.0
-set pair_units DABBAABBAD
-for {set unit 0} {$unit < 10} {incr unit} {
-  set cx [expr {($unit - 4.5) * 2.1}]
-  set type [string index $pair_units $unit]
-  place pair_$unit nfet_01v8 $cx $pair_y w 12 l 0.15 nf 2
-  if {$type eq "D"} {
-    rect locali [expr {$cx - 0.565}] [expr {$pair_y - 0.4}] [expr {$cx + 0.565}] [expr {$pair_y + 0.4}]
-    dummy_stripe $cx $pair_y 2 0.15 [expr {$unit ? 2 : 0}]
-    foreach j {0 1} {dummy_gate nfet $cx $pair_y 12 2 0.15 $j}
-    continue
+# Two rows of units of four 4 um fingers, M1 (A) and M2 (B) in ABBAAB above BAABBA, so both have
+# their centroid in the middle, with a dummy unit at each end. Drains are the inner stripes.
+# Every finger is contacted at both ends: the kit contacts alternate fingers on alternate sides,
+# so a poly strap with its own contacts runs along each end of a unit. Each unit's two gate bars
+# meet on a met3 riser that lands on its input line on met4, offset by row so that the risers of
+# the lower row pass the upper row's units.
+set pair_w 4
+set pair_rows {61.57 56.0}
+set pair_orders {ABBAAB BAABBA}
+set pair_offsets {0.5 -0.5}
+proc gate_strap {cx cy w nf side} {
+  set y [expr {$cy + $side * ($w / 2.0 + 0.275)}]
+  rect poly [expr {[fx $cx $nf 0.15 0] - 0.165}] [expr {$y - 0.165}] [expr {[fx $cx $nf 0.15 [expr {$nf - 1}]] + 0.165}] [expr {$y + 0.165}]
+  rect locali [expr {[fx $cx $nf 0.15 0] - 0.165}] [expr {$y - 0.085}] [expr {[fx $cx $nf 0.15 [expr {$nf - 1}]] + 0.165}] [expr {$y + 0.085}]
+  for {set j 0} {$j < $nf} {incr j} {
+    set x [fx $cx $nf 0.15 $j]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
   }
-  if {$type eq "A"} {
-    set drain {63.6 65.4}
-    set source {57.0 58.8}
-    set line 68.0
-  } else {
-    set drain {61.2 63.0}
-    set source {54.6 56.4}
-    set line 69.3
-  }
-  foreach k {0 2} {tap [sx $cx 2 0.15 $k] {*}$drain}
-  tap $cx {*}$source
-  foreach j {0 1} {
-    via2 $cx [gate_via nfet $cx $pair_y 12 2 0.15 $j]
-  }
-  rect metal3 [expr {$cx - 0.2}] 53.68 [expr {$cx + 0.2}] $line
-  via3 $cx $line
+  return [gate_bar nfet $cx $cy $w $nf 0.15 $side 0 [expr {$nf - 1}]]
 }
-rect metal2 -11.6 63.6 7.99 65.4
-rect metal2 -7.99 61.2 11.6 63.0
-rect metal2 -44.1 57.0 7.99 58.8
-rect metal2 -7.99 54.6 44.1 56.4
-via2_area -44.05 57.15 -43.05 58.65
-via2_area 43.05 54.75 44.05 56.25
+foreach cy $pair_rows order $pair_orders offset $pair_offsets row {upper lower} {
+  set bars [dict create DP [list [expr {$cy + 1.2}] [expr {$cy + 1.9}]] DN [list [expr {$cy + 0.3}] [expr {$cy + 1.0}]] \
+    source_p [list [expr {$cy - 0.6}] [expr {$cy + 0.1}]] source_n [list [expr {$cy - 1.5}] [expr {$cy - 0.8}]]]
+  foreach cx {-10.23 10.23} k {0 2} name {left right} {
+    place pair_${row}_dummy_$name nfet_01v8 $cx $cy w $pair_w l 0.15 nf 2
+    rect locali [expr {$cx - 0.565}] [expr {$cy - 0.4}] [expr {$cx + 0.565}] [expr {$cy + 0.4}]
+    dummy_stripe $cx $cy 2 0.15 $k
+    foreach j {0 1} {dummy_gate nfet $cx $cy $pair_w 2 0.15 $j}
+  }
+  set reach [dict create DP {} DN {} source_p {} source_n {}]
+  for {set unit 0} {$unit < 6} {incr unit} {
+    set cx [expr {($unit - 2.5) * 3.06}]
+    set type [string index $order $unit]
+    place pair_${row}_$unit nfet_01v8 $cx $cy w $pair_w l 0.15 nf 4
+    set drain [expr {$type eq "A" ? "DP" : "DN"}]
+    set source [expr {$type eq "A" ? "source_p" : "source_n"}]
+    foreach k {1 3} {tap [sx $cx 4 0.15 $k] {*}[dict get $bars $drain]}
+    foreach k {0 2 4} {tap [sx $cx 4 0.15 $k] {*}[dict get $bars $source]}
+    dict lappend reach $drain [expr {$cx - 0.64}] [expr {$cx + 0.64}]
+    dict lappend reach $source [expr {$cx - 1.12}] [expr {$cx + 1.12}]
+    set x [expr {$cx + $offset}]
+    # vias sit outward on the gate bar, clear of the stripe ends
+    foreach side {1 -1} {
+      set y [expr {[gate_strap $cx $cy $pair_w 4 $side] + $side * 0.05}]
+      via1 $x $y
+      via2 $x $y
+    }
+    set line [expr {$type eq "A" ? 68.0 : 69.3}]
+    rect metal3 [expr {$x - 0.2}] [expr {$cy - 2.515}] [expr {$x + 0.2}] $line
+    via3 $x $line
+  }
+  # bars reach their risers: DP and source_p on the left, DN and source_n on the right
+  foreach net {DP source_p} end {-13.15 -13.6} {
+    rect metal2 $end [lindex [dict get $bars $net] 0] [tcl::mathfunc::max {*}[dict get $reach $net]] [lindex [dict get $bars $net] 1]
+  }
+  foreach net {DN source_n} end {13.15 13.6} {
+    rect metal2 [tcl::mathfunc::min {*}[dict get $reach $net]] [lindex [dict get $bars $net] 0] $end [lindex [dict get $bars $net] 1]
+  }
+}
+
+# DP and DN bars widen at their risers, where no other bar runs, for cut arrays
+foreach {x y1 y2} {-12.4 56.3 58.2 -12.4 61.9 64.0 12.4 55.4 57.9 12.4 61.0 63.6} {
+  via2_area [expr {$x - 0.7}] [expr {$y1 + 0.1}] [expr {$x + 0.7}] [expr {$y2 - 0.1}]
+  rect metal2 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $y2
+}
+rect metal2 -44.15 55.4 -13.6 61.67
+rect metal2 13.6 54.5 44.15 60.77
+via2_area -44.05 55.55 -43.05 61.5
+via2_area 43.05 54.65 44.05 60.6
 rect metal4 -56.145 67.6 7.55 68.4
-rect metal4 -54.255 68.9 5.45 69.7
-ring_to_vss -10.5 10.5 53.215
+rect metal4 -54.255 68.9 8.55 69.7
+ring_to_vss -11.0 11.0 53.215
 
 # QUAD
 # One diffusion of 28 fingers, 24 active between two dummy gates at each end, the right half
@@ -289,13 +322,12 @@ foreach j {0 1 26 27} {dummy_gate nfet 0 $quad_y 10 $quad_nf 0.15 $j}
 # Every track runs past both LO risers to the same length on both sides, so each LO line crosses
 # all four alike.
 foreach net {IFP IFN} {rect metal2 -12.9 {*}[lindex $quad_track($net) 0] 12.9 {*}[lindex $quad_track($net) 1]}
-foreach net {DP DN} {rect metal2 -11.6 {*}[lindex $quad_track($net) 0] 11.6 {*}[lindex $quad_track($net) 1]}
+foreach net {DP DN} {rect metal2 -13.2 {*}[lindex $quad_track($net) 0] 13.2 {*}[lindex $quad_track($net) 1]}
 
-# DP and DN risers, 11.2 um between vias on both
-foreach {x bottom} {-11.2 64.5 11.2 62.1} {
-  set top [expr {$bottom + 11.2}]
-  foreach y [list $bottom $top] {via2_area [expr {$x - 0.35}] [expr {$y - 0.75}] [expr {$x + 0.35}] [expr {$y + 0.75}]}
-  rect metal3 [expr {$x - 0.4}] [expr {$bottom - 0.8}] [expr {$x + 0.4}] [expr {$top + 0.8}]
+# DP and DN risers, from the pair rows to the quad tracks
+foreach {x bottom top} {-12.4 56.3 75.7 12.4 55.4 73.5} {
+  via2_area [expr {$x - 0.35}] [expr {$top - 0.75}] [expr {$x + 0.35}] [expr {$top + 0.75}]
+  rect metal3 [expr {$x - 0.8}] $bottom [expr {$x + 0.8}] [expr {$top + 0.8}]
 }
 
 gate_bar nfet 0 $quad_y 10 $quad_nf 0.15 -1 2 12

@@ -35,20 +35,15 @@ PROBES = {
 # DC PATHS
 # Cut arrays of layout/core.tcl: name, cut layer, window (x1, y1, x2, y2 in um), branch, share of
 # that branch. The LO is held with LOP high, so one switch of each pair carries the whole side.
+PAIR_ROWS = (56.0, 61.57)
 PMOS_ROWS = (115.0, 136.66)
 RESISTOR_UNITS = (-9.315, -3.105, 3.105, 9.315)
 PATHS = [
-    ("DP riser, pair end", "via2", (-11.6, 63.7, -10.8, 65.3), "pair", 1),
-    ("DP riser, quad end", "via2", (-11.6, 74.9, -10.8, 76.5), "pair", 1),
-    ("DN riser, pair end", "via2", (10.8, 61.3, 11.6, 62.9), "pair", 1),
-    ("DN riser, quad end", "via2", (10.8, 72.5, 11.6, 74.1), "pair", 1),
-    ("pair drains, DP", "via1", (-11.0, 63.6, 8.0, 65.4), "pair", 1),
-    ("pair drains, DN", "via1", (-8.0, 61.2, 11.0, 63.0), "pair", 1),
-    ("pair sources, source_p", "via1", (-9.0, 57.0, 9.0, 58.8), "pair", 1),
-    ("pair sources, source_n", "via1", (-9.0, 54.6, 9.0, 56.4), "pair", 1),
+    ("DP riser, quad end", "via2", (-12.8, 74.9, -12.0, 76.5), "pair", 1),
+    ("DN riser, quad end", "via2", (12.0, 72.7, 12.8, 74.3), "pair", 1),
     ("source_p riser, resistor end", "via2", (-44.15, 51.3, -42.95, 53.0), "pair", 1),
-    ("source_p riser, pair end", "via2", (-44.15, 57.0, -42.95, 58.8), "pair", 1),
-    ("source_n riser, pair end", "via2", (42.95, 54.6, 44.15, 56.4), "pair", 1),
+    ("source_p riser, pair end", "via2", (-44.15, 55.4, -42.95, 61.67), "pair", 1),
+    ("source_n riser, pair end", "via2", (42.95, 54.5, 44.15, 60.77), "pair", 1),
     ("quad DP stripes", "via1", (-6.0, 74.8, 6.0, 76.6), "pair", 1),
     ("quad DN stripes", "via1", (-6.0, 72.6, 6.0, 74.4), "pair", 1),
     ("quad IFP stripes", "via1", (-6.0, 79.6, 6.0, 81.4), "switch", 1),
@@ -69,6 +64,15 @@ PATHS = [
     ("upper PMOS spine, IFN", "via3", (44.3, 132.3, 45.1, 135.0), "pmos", 0.5),
     ("VDD rail", "via2", (-43.1, 147.86, 43.1, 149.76), "pmos", 2),
 ]
+for row in PAIR_ROWS:
+    PATHS += [
+        (f"DP riser at the pair row {row}", "via2", (-13.2, row + 0.4, -11.6, row + 2.4), "pair", 0.5),
+        (f"DN riser at the pair row {row}", "via2", (11.6, row - 0.6, 13.2, row + 1.9), "pair", 0.5),
+        (f"pair drains, DP, row {row}", "via1", (-9.0, row + 1.2, 9.0, row + 1.9), "pair", 0.5),
+        (f"pair drains, DN, row {row}", "via1", (-9.0, row + 0.3, 9.0, row + 1.0), "pair", 0.5),
+        (f"pair sources, source_p, row {row}", "via1", (-9.0, row - 0.6, 9.0, row + 0.1), "pair", 0.5),
+        (f"pair sources, source_n, row {row}", "via1", (-9.0, row - 1.5, 9.0, row - 0.8), "pair", 0.5),
+    ]
 for row in PMOS_ROWS:
     PATHS += [
         (f"PMOS sources at {row}", "via1", (-37.0, row + 4, 37.0, row + 8.5), "pmos", 1),
