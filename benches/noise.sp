@@ -9,8 +9,15 @@ vrfp rfsp 0 0 ac 0.5
 vrfn rfsn 0 0 ac -0.5
 rrfp rfsp rfbp 50
 rrfn rfsn rfbn 50
-crfp rfbp rfp 20p
-crfn rfbn rfn 20p
+crfp rfbp rfgp 20p
+crfn rfbn rfgn 20p
+
+* GATE RESISTANCE
+* The kit's models and the extraction leave out the gm pair's gate resistance, so it is carried
+* here at its calculated value for high-resistance poly and contacts (10.4 ohm per side) at
+* every corner.
+rgp rfgp rfp 10.4
+rgn rfgn rfn 10.4
 
 * LO: 50 ohm per side. The transient sees the 913 MHz square, and each noise run holds one DC state.
 .param lo_period={1/913e6}

@@ -27,11 +27,12 @@ SOURCE = ("rrfp", "rrfn")
 IF_SIDE = {"ifp", "ifn"}
 RF_SOURCE = {"rfsp", "rfsn"}
 GATES = {"rfp", "rfn"}
+GATE_RESISTORS = {"rfgp", "rfgn"}
 DRAINS = {"xdut_xcore_dp", "xdut_xcore_dn"}
 SOURCES = {"xdut_xcore_xgm_source_p", "xdut_xcore_xgm_source_n"}
 TAIL = {"xdut_xcore_xgm_tail"}
 GATE_BIAS = {"xdut_xcore_xgm_gate_bias", "xdut_xcore_xgm_replica_source"}
-PRE_SWITCH = RF_SOURCE | {"rfbp", "rfbn"} | GATES | DRAINS | SOURCES | TAIL | GATE_BIAS
+PRE_SWITCH = RF_SOURCE | {"rfbp", "rfbn"} | GATE_RESISTORS | GATES | DRAINS | SOURCES | TAIL | GATE_BIAS
 QUAD_GATES = {"xdut_lobp", "xdut_lobn"}
 LO_INPUT = {"losp", "losn", "lop", "lon"}
 
@@ -66,7 +67,7 @@ def group_of(nets):
         if "vdd" in nets:
             return "load_resistors"
         return "bench_load" if nets <= IF_SIDE | {"0"} else "other"
-    if nets & DRAINS and nets & GATES:
+    if nets & DRAINS and nets & GATES or nets & GATE_RESISTORS:
         return "gm_pair"
     # Each R_deg/2 runs from one source to the tail. A sink on one source, as the stage had before
     # its split, counts as tail.

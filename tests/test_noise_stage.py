@@ -33,6 +33,13 @@ def test_split_stage_groups(sorted_case, name, group):
     assert post.group_of(nets[GM + name]) == group
 
 
+def test_gate_resistors_count_with_the_pair(sorted_case):
+    post, nets = sorted_case
+    for name in ("rgp", "rgn"):
+        assert post.group_of(nets[name]) == "gm_pair"
+        assert post.pre_switch(nets[name])
+
+
 def test_split_stage_is_pre_switch(sorted_case):
     post, nets = sorted_case
     for name in ("xm1", "xm3", "xr1", "xr6"):

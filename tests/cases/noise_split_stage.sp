@@ -3,8 +3,10 @@
 vdd vdd 0 1.8
 rrfp rfsp rfbp 50
 rrfn rfsn rfbn 50
-crfp rfbp rfp 20p
-crfn rfbn rfn 20p
+crfp rfbp rfgp 20p
+rgp rfgp rfp 10.4
+crfn rfbn rfgn 20p
+rgn rfgn rfn 10.4
 rlop losp lop 50
 rlon losn lon 50
 rif ifp ifn 50k
