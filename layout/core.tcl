@@ -351,7 +351,8 @@ rect metal3 9.3 71.5 9.7 85.4
 rect metal3 -5.23 85.0 9.7 85.4
 
 # LO shield
-# VSS on met3 between the LO risers and the IF and DP/DN risers, closed on met4 above the LO lines.
+# VSS on met3 between the LO risers and the IF and DP/DN risers, joined by a met4 strip that runs
+# past the LO lines to the VSS columns. Nothing covers the LO lines themselves.
 foreach x {-11.0 11.0} side {-1 1} {
   rect metal3 [expr {$x - 0.2}] 77.2 [expr {$x + 0.2}] 86.7
   rect metal3 [expr {$side * 10.15}] 70.8 [expr {$side * 10.45}] 77.6
@@ -446,7 +447,7 @@ foreach x {-39.5 39.5} {
 }
 
 # VDD RAIL
-# Metal1 and metal2 run on over the caps to the replica's source.
+# Metal1 and metal2 run on past the caps to the replica's source.
 ring_strap -39.4 39.4 147.49
 rect metal1 -77.8 147.375 43.3 149.96
 rect metal2 -77.8 147.66 43.3 149.96
@@ -562,7 +563,7 @@ pin CMS metal2 0 158.09
 pin LOBP metal3 -7.0 84.2
 pin LOBN metal3 7.0 85.2
 pin RFP metal4 -30.0 68.0
-pin RFN metal4 -30.0 69.3
+pin RFN metal4 -18.0 69.3
 pin IFP metal3 -12.5 95.0
 pin IFN metal3 12.5 95.0
 
