@@ -267,15 +267,18 @@ foreach cy $pair_rows order $pair_orders offset $pair_offsets row {upper lower} 
     dict lappend reach $drain [expr {$cx - 0.64}] [expr {$cx + 0.64}]
     dict lappend reach $source [expr {$cx - 1.12}] [expr {$cx + 1.12}]
     set x [expr {$cx + $offset}]
-    # vias sit outward on the gate bar, clear of the stripe ends
+    set other [expr {$cx - $offset}]
+    # vias sit outward on the gate bar, clear of the stripe ends; the second via1 halves that cut's share
     foreach side {1 -1} {
       set y [expr {[gate_strap $cx $cy $pair_w 4 $side] + $side * 0.05}]
       via1 $x $y
+      via1 $other $y
+      rect metal2 [expr {min($x, $other) - 0.16}] [expr {$y - 0.16}] [expr {max($x, $other) + 0.16}] [expr {$y + 0.16}]
       via2 $x $y
     }
-    set line [expr {$type eq "A" ? 68.0 : 69.3}]
-    rect metal3 [expr {$x - 0.2}] [expr {$cy - 2.515}] [expr {$x + 0.2}] $line
-    via3 $x $line
+    set line [expr {$type eq "A" ? 67.4 : 69.9}]
+    rect metal3 [expr {$x - 0.2}] [expr {$cy - 2.515}] [expr {$x + 0.2}] [expr {$line + 0.8}]
+    via3 $x $line 1.2
   }
   # bars reach their risers: DP and source_p on the left, DN and source_n on the right
   foreach net {DP source_p} end {-13.15 -13.6} {
@@ -295,8 +298,8 @@ rect metal2 -44.15 55.4 -13.6 61.67
 rect metal2 13.6 54.5 44.15 60.77
 via2_area -44.05 55.55 -43.05 61.5
 via2_area 43.05 54.65 44.05 60.6
-rect metal4 -56.145 67.6 7.55 68.4
-rect metal4 -54.255 68.9 8.55 69.7
+rect metal4 -56.145 66.4 7.55 68.4
+rect metal4 -54.255 68.9 8.55 70.9
 ring_to_vss -11.0 11.0 53.215
 
 # QUAD
