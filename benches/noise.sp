@@ -14,10 +14,11 @@ crfn rfbn rfgn 20p
 
 * GATE RESISTANCE
 * The kit's models and the extraction leave out the gm pair's gate resistance, so it is carried
-* here at its calculated value for high-resistance poly and contacts (10.4 ohm per side) at
-* every corner.
-rgp rfgp rfp 10.4
-rgn rfgn rfn 10.4
+* here in series with each gate. The value is layout/gate_resistance.py's figure with the kit's
+* high-end sheet and contact resistances (9.2 ohm per side at nominal), taken at every corner.
+.param gate_resistance=13.5
+rgp rfgp rfp {gate_resistance}
+rgn rfgn rfn {gate_resistance}
 
 * LO: 50 ohm per side. The transient sees the 913 MHz square, and each noise run holds one DC state.
 .param lo_period={1/913e6}

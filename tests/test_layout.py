@@ -227,3 +227,39 @@ def test_lo_couplings_agree(extracted):
     assert all(value > 0.5 for value in values.values()), values
     for net in couplings.SIGNAL_NETS:
         assert abs(values[("LOBP", net)] - values[("LOBN", net)]) <= couplings.LIMIT_FF, (net, values)
+
+
+def gate_resistance_module():
+    spec = importlib.util.spec_from_file_location("gate_resistance", ROOT / "layout/gate_resistance.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_gate_resistance_at_most_10_ohm_per_side():
+    module = gate_resistance_module()
+    kit = module.kit_values(module.CORNERS["nominal"])
+    assert kit["poly"] == 48.2 and kit["licon"] == 152
+    for side in module.SIDES:
+        assert sum(module.side_terms(kit, side).values()) <= 10
+
+
+def test_gate_resistance_counts_match_the_gds(gds):
+    module = gate_resistance_module()
+    upper, lower = PAIR_ROWS[1], PAIR_ROWS[0]
+    windows = [
+        ("RFP via3", "via3", (-9.0, 66.4, 9.0, 68.4), 0, module.VIA3_PER_UNIT * module.UNITS),
+        ("RFN via3", "via3", (-9.0, 68.9, 9.0, 70.9), 0, module.VIA3_PER_UNIT * module.UNITS),
+    ]
+    # a row holds three units of each side, as many as one side has in all
+    for row in (upper, lower):
+        for side in (1, -1):
+            y = row + side * (module.FINGER_W / 2 + 0.325)
+            box = (-9.0, y - 0.2, 9.0, y + 0.2)
+            windows += [
+                (f"straps at {y:.2f}", "via1", box, 0, module.VIA1_PER_STRAP * module.UNITS),
+                (f"straps at {y:.2f}", "via2", box, 0, module.VIA2_PER_STRAP * module.UNITS),
+                (f"straps at {y:.2f}", "mcon", box, 0, module.FINGERS),
+            ]
+    counts = count_cuts([(name, layer, box, None, None) for name, layer, box, _, _ in windows])
+    assert counts == [expected for *_, expected in windows], list(zip(windows, counts))

@@ -4,9 +4,9 @@ vdd vdd 0 1.8
 rrfp rfsp rfbp 50
 rrfn rfsn rfbn 50
 crfp rfbp rfgp 20p
-rgp rfgp rfp 10.4
+rgp rfgp rfp 13.5
 crfn rfbn rfgn 20p
-rgn rfgn rfn 10.4
+rgn rfgn rfn 13.5
 rlop losp lop 50
 rlon losn lon 50
 rif ifp ifn 50k
