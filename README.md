@@ -49,30 +49,41 @@ opens and the mirror gates are held at VSS, so the pin draws no current and ever
 ## Drawn core
 
 The core (gm, quad and IF load) is drawn by `layout/core.tcl`, a Magic script that places the
-kit's device generators and joins them with rectangles and vias. The matching follows the plan:
+kit's device generators and joins them with rectangles and vias. The matching is drawn as follows:
 
-- The quad is one diffusion of 24 fingers whose right half mirrors the left, so every switch has
-  its centroid in the middle, with dummies at both ends.
-- The gm pair is drawn in units of two fingers in the order ABBAABBA between dummy units, and the
-  two sinks are two rows with their drains interleaved and a dummy gate at each end.
+- The quad is one diffusion of 28 fingers, 24 active between two dummy gates at each end at the
+  quad's own pitch, so no active finger is an edge finger. The right half mirrors the left, so
+  every switch has its centroid in the middle. The dummies are declared in `quad.sch`, so LVS
+  matches them. The inner dummy at each end shares its stripe with IFP, so the dummies load IFP
+  and not IFN (the datasheet gives the capacitance).
+- The gm pair is two rows of units of four 4 um fingers, ABBAAB above BAABBA, with a dummy unit at
+  each end of each row. Every finger is contacted at both ends through a poly strap with its own
+  contacts, which sets the calculated gate resistance (`layout/gate_resistance.py`).
+- The tail is two rows of 30 fingers with their drains facing each other across one metal2 plate
+  and a dummy gate at each end. The four R_deg/2 units stand in one array in PNNP order.
 - Each R_L is two series halves, and the halves of IFP and IFN sit in ABBA order between dummies.
-  The PMOS sources of both sides are interleaved ABBA across one row.
-- DP and DN rise 11.2 um each, and IFP and IFN 34.6 um each, between their vias. A VSS shield on
-  metal3 runs between the LO and IF risers.
-- The sink, quad and load guard rings are strapped to the VSS columns on both sides, and the PMOS
-  ring runs up to the VDD rail on both sides. There is one substrate ground.
+  The PMOS sources are two rows, with the drains of both sides in ABBA order across each.
+- The DP/DN and IF tracks over the quad run past both LO risers, so each LO line crosses all four,
+  and a VSS shield on metal3 stands between the LO risers and the DP/DN and IF risers. IFP and
+  IFN rise 34.6 um each between their vias.
+- Every cut on a DC path is an array, sized for at most half the rating in the kit's technology
+  LEF at the ff_hot operating point (`tests/test_layout.py`).
+- The tail, pair, quad and load guard rings are strapped to the VSS columns on both sides, and the
+  PMOS ring runs up to the VDD rail on both sides. There is one substrate ground.
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/plot.py` draws the picture above from the GDS that `make layout` writes. The core takes
-21,057 um² and the extraction adds 1,654 fF of wiring capacitance, both as printed by the
-`signoff run signoff/core.toml` of the CI run at 3886977.
+`layout/plot.py` draws the picture above from the GDS that `make layout` writes, and
+`layout/couplings.py` prints the eight LO couplings from an extraction of its own. The core takes
+24,323 um² and the extraction adds 1,917 fF of wiring capacitance, as printed by `signoff run
+signoff/core.toml --only drc,lvs,pex` at commit c8bcc6a.
 
 What the layout leaves open:
 
-- The DP/DN and IF risers have equal lengths but are not exact mirror images, because the quad's
-  drain tracks are stacked on one side of the axis.
-- The extraction is capacitance only. Wire resistance is not extracted.
+- The DP and DN risers are not mirror images and differ in length, because the quad's tracks
+  are stacked on one side of the axis.
+- The extraction is capacitance only. Wire resistance is not extracted, and the gm pair's gate
+  resistance is a calculation that the noise bench carries as a resistor.
 - Density and antenna rules are not run on the core.
 - lobuf, bias, cmfbamp, trimdac and comparator are not drawn. They run as schematics with
   estimated wire loads on the nets outside the core (`spice/cesmix.spice`).
