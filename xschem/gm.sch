@@ -12,7 +12,7 @@ T {R_B 2 kohm, 40 ns with the 20 pF DC block} 630 -220 0 0 0.2 0.2 {}
 T {gm ~17 mS at 1.5 mA, short L for 915 MHz} 1250 40 0 0 0.2 0.2 {}
 T {R_deg ~2/gm, so gm Rs ~1 per side for IIP3; each half is two L = 1 units in parallel} 1250 80 0 0 0.2 0.2 {}
 T {one 3 mA tail at the centre of R_deg, so its noise is common mode} 1100 250 0 0 0.2 0.2 {}
-T {In the layout the tail is one row below the pair, the four R_deg/2 units between them, and the replica and both R_B on the left.} 400 400 0 0 0.2 0.2 {}
+T {In the layout the tail is two rows below the pair, the four R_deg/2 units between the tail and the pair, and the replica and both R_B on the left.} 400 400 0 0 0.2 0.2 {}
 N -200 -500 120 -500 {lab=VDD}
 N 120 -500 120 -450 {lab=VDD}
 N -200 -420 80 -420 {lab=PB}

@@ -8,13 +8,14 @@ successive-approximation search, and it is calibrated about 1.1 us after EN.
 
 ## Design
 
-The RF drives a degenerated common-source pair (96/0.15 um per side) straight from the pins, with
-1.5 mA sinks and 129 ohm between the sources. Its gates are biased from a replica through 2 kohm,
-so with the off-chip 20 pF DC blocks they settle with a 40 ns time constant after each wake. An
-NMOS quad of four 60/0.15 um switches, drawn common-centroid, commutates the pair's current at the
-LO, driven by a DC-coupled CML buffer. Each IF output has a 1.44 kohm poly load to VDD beside a
-PMOS source that carries about three quarters of the quad current, and a common-mode loop holds
-the IF at 0.69 VDD.
+The RF drives a degenerated common-source pair (96/0.15 um per side) straight from the pins. Its
+degeneration is split into two halves, one from each source to a single 3 mA tail, so the tail's
+noise reaches both IF outputs alike and cancels between them. The pair's gates are biased from a replica
+through 2 kohm, so with the off-chip 20 pF DC blocks they settle with a 40 ns time constant after
+each wake. An NMOS quad of four 60/0.15 um switches, drawn common-centroid, commutates the pair's
+current at the LO, driven by a DC-coupled CML buffer. Each IF output has a 1.44 kohm poly load to
+VDD beside a 640/2 um PMOS source that carries about three quarters of the quad current, and a
+common-mode loop holds the IF at 0.69 VDD.
 
 A 6-bit binary current DAC steers unit sinks between IFP and IFN in steps of about 1.85 mV at the
 IF and spans about 58 mV either way around mid code. A preamplifier and a StrongARM comparator
