@@ -139,6 +139,46 @@ At tt the output noise is shared between the current sinks (30%), the PMOS load 
 the gm pair (16%), the degeneration (12%), the source (7%), the switches (5%), the trim DAC (2%)
 and the load resistors (2%).
 
+### Gate resistance of the gm pair
+
+The kit's transistor models carry no gate resistance and the extraction is capacitance only, so
+the gm pair's gate resistance is calculated from the drawing by `layout/gate_resistance.py`, with
+the sheet and contact resistances of the kit's Magic technology file. Each side is 24 fingers of
+4/0.15 um in six units, every finger contacted at both ends through a poly strap with one licon
+and one mcon per finger end. A distributed finger fed from both ends counts as Rsh W / (12 L n).
+Each strap reaches a metal3 riser through two via1 and one via2, and each unit's riser lands on
+its 2 um metal4 input line through four via3. The line counts from the pin to the risers, with
+each riser taking an equal share of the current.
+
+| Term, one side | Count | Nominal, ohm | High-end, ohm |
+|---|---|---|---|
+| poly fingers, Rsh W / (12 L n) | 24 fingers of 4/0.15 um | 4.46 | 5.17 |
+| licon on the straps | 48 | 3.17 | 5.25 |
+| mcon on the straps | 48 | 0.19 | 0.48 |
+| via1 on the straps | 24 | 0.19 | 0.63 |
+| via2 on the straps | 12 | 0.28 | 0.67 |
+| metal3 risers, from the line to the nearer strap plus half the span to the other | 6 | 0.15 to 0.20 | 0.18 to 0.24 |
+| via3 at the line | 24 | 0.14 | 0.33 |
+| metal4 line from the pin | 1 | 0.35 to 0.64 | 0.42 to 0.76 |
+| total, RFP | | 9.22 | 13.46 |
+| total, RFN | | 8.99 | 13.18 |
+
+Poly is 48.2 ohm/sq and a licon on poly 152 ohm at nominal (55.8 ohm/sq and 252 ohm at the
+high-end values). RFP is the larger side because its pin sits further along its line. The figure
+is at most 10 ohm per side at nominal, and `tests/test_layout.py` checks that and the cut counts
+in the GDS. The noise bench carries 13.5 ohm in series with each gate at every corner, the
+high-end figure, which costs GATE_COST dB of SSB noise figure at tt against the same bench with
+1 mohm (`signoff sim signoff/cesmix.toml noise --corner tt --at gate_resistance=0.001` at
+GATE_RUN, extracted core).
+
+### Dummies of the quad
+
+The quad has two dummy gates at each end of its diffusion, on VSS. The outer dummy at each end has
+all its terminals on VSS. The inner one shares its stripe with the first IFP finger, so the two
+inner dummies add DUMMY_IFP fF to IFP and nothing to IFN, from the junction and overlap
+capacitance of the extracted dummies at tt with the IF at 1.25 V (`layout/dummies.py` at
+DUMMY_RUN). Against the 1 pF bench load and the IF capacitors this imbalance is negligible.
+
 The power-down figure is the current into VDD plus the current that the bench's IBIAS mirror
 delivers into the pin, with the logic in d_cosim. The logic's own leakage from the flow's power
 report is given beside it and not added: 67.9 nW at ff_n40C_1v95, the flow's fast corner, and 1.27

@@ -6,7 +6,7 @@ With the PMOS load sources at 640/2 um, the wake bench on the extracted core at 
 
 ## Cause
 
-The longer sources doubled the gate capacitance on PG. The start-up boost, at most 200 uA out of PG, took about 30 ns longer to slew PG down from VDD, and the CMFB loop's crossover fell from 6.4 to 2.7 MHz at tt (cmfb bench, phase margin 81 degrees), so the last 200 mV of the IF common mode settled with a time constant of about 58 ns instead of about 25 ns.
+The longer sources doubled the gate capacitance on PG. The start-up boost, at most 200 uA out of PG, slewed PG down from VDD more slowly, and the CMFB loop's crossover fell to 2.7 MHz at tt (cmfb bench, phase margin 81 degrees), against 6.4 MHz in CI at 3886977. The last 200 mV of the IF common mode then settled with a time constant of about 58 ns, read from the wake record.
 
 ## Fix
 
