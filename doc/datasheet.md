@@ -167,17 +167,17 @@ Poly is 48.2 ohm/sq and a licon on poly 152 ohm at nominal (55.8 ohm/sq and 252 
 high-end values). RFP is the larger side because its pin sits further along its line. The figure
 is at most 10 ohm per side at nominal, and `tests/test_layout.py` checks that and the cut counts
 in the GDS. The noise bench carries 13.5 ohm in series with each gate at every corner, the
-high-end figure, which costs GATE_COST dB of SSB noise figure at tt against the same bench with
-1 mohm (`signoff sim signoff/cesmix.toml noise --corner tt --at gate_resistance=0.001` at
-GATE_RUN, extracted core).
+high-end figure. At tt it costs 0.18 dB of SSB noise figure, 13.51 dB against 13.33 dB with 1 mohm
+(`signoff sim signoff/cesmix.toml noise --corner tt`, and the same with `--at
+gate_resistance=0.001`, at c9a8c2a, extracted core).
 
 ### Dummies of the quad
 
 The quad has two dummy gates at each end of its diffusion, on VSS. The outer dummy at each end has
 all its terminals on VSS. The inner one shares its stripe with the first IFP finger, so the two
-inner dummies add DUMMY_IFP fF to IFP and nothing to IFN, from the junction and overlap
-capacitance of the extracted dummies at tt with the IF at 1.25 V (`layout/dummies.py` at
-DUMMY_RUN). Against the 1 pF bench load and the IF capacitors this imbalance is negligible.
+inner dummies add 10.3 fF to IFP and nothing to IFN, from the junction and overlap capacitance
+of the extracted dummies at tt with the IF at 1.25 V (`layout/dummies.py` at c9a8c2a). That is 1%
+of the 1 pF bench load alone on each IF output.
 
 The power-down figure is the current into VDD plus the current that the bench's IBIAS mirror
 delivers into the pin, with the logic in d_cosim. The logic's own leakage from the flow's power

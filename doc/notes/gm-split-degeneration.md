@@ -23,6 +23,6 @@ SSB noise figure from the noise bench (.noise with the quad held at each LO stat
 | 2: as 1, with PMOS sources at 640/2 um and the replica resistor at 17.6 um | schematic, `signoff sim signoff/cesmix.toml noise --schematic` at 8fe704f | 13.47 | 13.76 | 13.21 |
 | 3: as 2, drawn, with 13.5 ohm of gate resistance per side | extracted, `signoff sim signoff/cesmix.toml noise --corner tt,ss_cold,ff_hot` at 35ee667 | 13.51 | 13.94 | 13.23 |
 
-Attempt 3 meets 14 dB at every corner on the extracted core, by 0.06 dB at ss_cold. At tt its output noise is shared between the PMOS load sources (28.6%), the gm pair with its gate resistance (25.9%), the degeneration (20.6%), the source (10.3%), the switches (7.8%), the trim DAC and the load resistors (3.0% each), and the tail (0%). At ss_cold the PMOS sources take 31.3%. A longer PMOS channel, within the headroom left at ss_cold, is the next lever if more margin is wanted.
+Attempt 3 meets 14 dB at every corner on the extracted core, by 0.06 dB at ss_cold. The same bench with 1 mohm of gate resistance reads 13.33 dB at tt, so the 13.5 ohm per side costs 0.18 dB. After the CMFB amplifier was changed for start-up (note "Start-up slowed by the longer PMOS load sources"), the noise bench at c9a8c2a gave the same three figures. At tt its output noise is shared between the PMOS load sources (28.6%), the gm pair with its gate resistance (25.9%), the degeneration (20.6%), the source (10.3%), the switches (7.8%), the trim DAC and the load resistors (3.0% each), and the tail (0%). At ss_cold the PMOS sources take 31.3%. A longer PMOS channel, within the headroom left at ss_cold, is the next lever if more margin is wanted.
 
 The conversion bench on the extracted core at c8bcc6a gives a gain of 13.91, 14.50 and 12.58 dB and a three-point IIP3 of +3.66, +3.37 and +3.44 dBm at tt, ss_cold and ff_hot, with 5.20 mA of supply at tt (`signoff sim signoff/cesmix.toml conversion --corner tt,ss_cold,ff_hot`).
