@@ -506,7 +506,7 @@ OUTSIDE_CORE = ("rrfp", "rrfn", "rlop", "rlon", "rif", "xmref", "xdut.xlobuf.xm1
                 "xdut.xlobuf.xr1", "xdut.xcmfb.xm2", "xdut.xcmfb.xm16", "xdut.xdac.xmp5a", "xdut.xdac.xmsp5",
                 "xdut.xdac.xmu5", "xdut.xcmp.xmpa", "xdut.xcmp.xrpa")
 EXPECTED_GROUPS = {
-    "rrfp": "source", "xdut.xcore.xgm.xm2": "gm_pair", "xdut.xcore.xgm.xm3": "sinks",
+    "rrfp": "source", "xdut.xcore.xgm.xm2": "gm_pair", "xdut.xcore.xgm.xm3": "tail",
     "xdut.xcore.xgm.xr1": "degeneration", "xdut.xcore.xgm.xr4": "gate_bias", "xdut.xcore.xgm.xm6": "replica",
     "xdut.xcore.xload.xm2": "pmos_loads", "xdut.xcore.xload.xr1": "load_resistors",
     "xdut.xcore.xload.xr6": "load_resistors",
