@@ -82,6 +82,8 @@ What the layout leaves open:
 
 - The DP and DN risers are not mirror images and differ in length, because the quad's tracks
   are stacked on one side of the axis.
+- The quad's inner dummies share their stripes with IFP at both ends, so they load IFP with
+  10.3 fF and IFN with nothing.
 - The extraction is capacitance only. Wire resistance is not extracted, and the gm pair's gate
   resistance is a calculation that the noise bench carries as a resistor.
 - Density and antenna rules are not run on the core.

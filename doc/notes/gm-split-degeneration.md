@@ -26,3 +26,25 @@ SSB noise figure from the noise bench (.noise with the quad held at each LO stat
 Attempt 3 meets 14 dB at every corner on the extracted core, by 0.06 dB at ss_cold. The same bench with 1 mohm of gate resistance reads 13.33 dB at tt, so the 13.5 ohm per side costs 0.18 dB. After the CMFB amplifier was changed for start-up (note "Start-up slowed by the longer PMOS load sources"), the noise bench at c9a8c2a gave the same three figures. At tt its output noise is shared between the PMOS load sources (28.6%), the gm pair with its gate resistance (25.9%), the degeneration (20.6%), the source (10.3%), the switches (7.8%), the trim DAC and the load resistors (3.0% each), and the tail (0%). At ss_cold the PMOS sources take 31.3%. A longer PMOS channel, within the headroom left at ss_cold, is the next lever if more margin is wanted.
 
 The conversion bench on the extracted core at c8bcc6a gives a gain of 13.91, 14.50 and 12.58 dB and a three-point IIP3 of +3.66, +3.37 and +3.44 dBm at tt, ss_cold and ff_hot, with 5.20 mA of supply at tt (`signoff sim signoff/cesmix.toml conversion --corner tt,ss_cold,ff_hot`).
+
+## Rows on the extracted core
+
+With the CMFB amplifier changed for start-up, the rows read as follows on the extracted core at ced119c (`signoff sim signoff/cesmix.toml BENCH --corner C`, one bench at a time). The wake figures at tt and ss_cold come from a scratch copy of the project equal to ced119c.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SSB noise figure, dB | at most 18 (stretch 14) | 13.51 | 13.94 | 13.23 |
+| conversion gain, dB | at least 8 (target 12) | CONV_GAIN_TT | CONV_GAIN_SS | CONV_GAIN_FF |
+| three-point IIP3, dBm | at least -6 (target +1) | CONV_IIP3_TT | CONV_IIP3_SS | CONV_IIP3_FF |
+| supply current in the conversion bench, mA | target 5.3 at tt | CONV_SUPPLY_TT | CONV_SUPPLY_SS | CONV_SUPPLY_FF |
+| enable to calibrated IF, ns | at most 1500 | 1099.3 | 1099.3 | 1099.3 |
+| IF common mode within 10 mV of its final value, ns | at most 450 | 320.9 | 337.4 | 360.4 |
+| gain after calibration, dB | at least 8 | 13.92 | 14.49 | 12.60 |
+| supply current in the wake bench, mA | at most 9 | 5.20 | 5.05 | 5.29 |
+| CMFB phase margin, deg (crossover, MHz) | at least 45 | 74.0 (4.87) | 70.0 (5.65) | 77.5 (4.09) |
+| power-down current, uA | at most 5 | | | 0.635 |
+| model's conversion gain, dB, and its error against transistors | at least 8, at most 1 | 14.02, 0.102 | | |
+
+The offset bench at tt, 12 mismatch samples, gives a trimmed offset of at most 1.80 mV (sample 12), an untrimmed offset of at most 6.93 mV (sample 8) and final codes at least 27 codes inside either end of the DAC.
+
+With the planted fault in the bias cell (the PMOS that feeds the NB diode at a tenth of its width), the model's c1 falls from 3.62 mS to 1.51, 1.62 and 1.42 mS at tt, ss_cold and ff_hot, and `model_gain` reads 2.96, 5.97 and -0.48 dB, so the row fails at every corner. These runs are `signoff sim signoff/cesmix.toml model` in a scratch copy of ced119c with `tests/faults/gm_mirror.patch` applied and the bias netlist rebuilt.
