@@ -34,9 +34,9 @@ With the CMFB amplifier changed for start-up, the rows read as follows on the ex
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | SSB noise figure, dB | at most 18 (stretch 14) | 13.51 | 13.94 | 13.23 |
-| conversion gain, dB | at least 8 (target 12) | CONV_GAIN_TT | CONV_GAIN_SS | CONV_GAIN_FF |
-| three-point IIP3, dBm | at least -6 (target +1) | CONV_IIP3_TT | CONV_IIP3_SS | CONV_IIP3_FF |
-| supply current in the conversion bench, mA | target 5.3 at tt | CONV_SUPPLY_TT | CONV_SUPPLY_SS | CONV_SUPPLY_FF |
+| conversion gain, dB | at least 8 (target 12) | 13.91 | 14.50 | 12.58 |
+| three-point IIP3, dBm | at least -6 (target +1) | +3.66 | +3.37 | +3.44 |
+| supply current in the conversion bench, mA | target 5.3 at tt | 5.20 | 5.05 | 5.29 |
 | enable to calibrated IF, ns | at most 1500 | 1099.3 | 1099.3 | 1099.3 |
 | IF common mode within 10 mV of its final value, ns | at most 450 | 320.9 | 337.4 | 360.4 |
 | gain after calibration, dB | at least 8 | 13.92 | 14.49 | 12.60 |
