@@ -8,13 +8,14 @@ successive-approximation search, and it is calibrated about 1.1 us after EN.
 
 ## Design
 
-The RF drives a degenerated common-source pair (96/0.15 um per side) straight from the pins, with
-1.5 mA sinks and 129 ohm between the sources. Its gates are biased from a replica through 2 kohm,
-so with the off-chip 20 pF DC blocks they settle with a 40 ns time constant after each wake. An
-NMOS quad of four 60/0.15 um switches, drawn common-centroid, commutates the pair's current at the
-LO, driven by a DC-coupled CML buffer. Each IF output has a 1.44 kohm poly load to VDD beside a
-PMOS source that carries about three quarters of the quad current, and a common-mode loop holds
-the IF at 0.69 VDD.
+The RF drives a degenerated common-source pair (96/0.15 um per side) straight from the pins. Its
+degeneration is split into two halves, one from each source to a single 3 mA tail, so the tail's
+noise reaches both IF outputs alike and cancels between them. The pair's gates are biased from a replica
+through 2 kohm, so with the off-chip 20 pF DC blocks they settle with a 40 ns time constant after
+each wake. An NMOS quad of four 60/0.15 um switches, drawn common-centroid, commutates the pair's
+current at the LO, driven by a DC-coupled CML buffer. Each IF output has a 1.44 kohm poly load to
+VDD beside a 640/2 um PMOS source that carries about three quarters of the quad current, and a
+common-mode loop holds the IF at 0.69 VDD.
 
 A 6-bit binary current DAC steers unit sinks between IFP and IFN in steps of about 1.85 mV at the
 IF and spans about 58 mV either way around mid code. A preamplifier and a StrongARM comparator
@@ -137,6 +138,46 @@ figure, the two differ by at most 0.02 (the three-point IIP3 at ss_cold and ff_h
 At tt the output noise is shared between the current sinks (30%), the PMOS load sources (26%),
 the gm pair (16%), the degeneration (12%), the source (7%), the switches (5%), the trim DAC (2%)
 and the load resistors (2%).
+
+### Gate resistance of the gm pair
+
+The kit's transistor models carry no gate resistance and the extraction is capacitance only, so
+the gm pair's gate resistance is calculated from the drawing by `layout/gate_resistance.py`, with
+the sheet and contact resistances of the kit's Magic technology file. Each side is 24 fingers of
+4/0.15 um in six units, every finger contacted at both ends through a poly strap with one licon
+and one mcon per finger end. A distributed finger fed from both ends counts as Rsh W / (12 L n).
+Each strap reaches a metal3 riser through two via1 and one via2, and each unit's riser lands on
+its 2 um metal4 input line through four via3. The line counts from the pin to the risers, with
+each riser taking an equal share of the current.
+
+| Term, one side | Count | Nominal, ohm | High-end, ohm |
+|---|---|---|---|
+| poly fingers, Rsh W / (12 L n) | 24 fingers of 4/0.15 um | 4.46 | 5.17 |
+| licon on the straps | 48 | 3.17 | 5.25 |
+| mcon on the straps | 48 | 0.19 | 0.48 |
+| via1 on the straps | 24 | 0.19 | 0.63 |
+| via2 on the straps | 12 | 0.28 | 0.67 |
+| metal3 risers, from the line to the nearer strap plus half the span to the other | 6 | 0.15 to 0.20 | 0.18 to 0.24 |
+| via3 at the line | 24 | 0.14 | 0.33 |
+| metal4 line from the pin | 1 | 0.35 to 0.64 | 0.42 to 0.76 |
+| total, RFP | | 9.22 | 13.46 |
+| total, RFN | | 8.99 | 13.18 |
+
+Poly is 48.2 ohm/sq and a licon on poly 152 ohm at nominal (55.8 ohm/sq and 252 ohm at the
+high-end values). RFP is the larger side because its pin sits further along its line. The figure
+is at most 10 ohm per side at nominal, and `tests/test_layout.py` checks that and the cut counts
+in the GDS. The noise bench carries 13.5 ohm in series with each gate at every corner, the
+high-end figure. At tt it costs 0.18 dB of SSB noise figure, 13.51 dB against 13.33 dB with 1 mohm
+(`signoff sim signoff/cesmix.toml noise --corner tt`, and the same with `--at
+gate_resistance=0.001`, at c9a8c2a, extracted core).
+
+### Dummies of the quad
+
+The quad has two dummy gates at each end of its diffusion, on VSS. The outer dummy at each end has
+all its terminals on VSS. The inner one shares its stripe with the first IFP finger, so the two
+inner dummies add 10.3 fF to IFP and nothing to IFN, from the junction and overlap capacitance
+of the extracted dummies at tt with the IF at 1.25 V (`layout/dummies.py` at c9a8c2a). That is 1%
+of the 1 pF bench load alone on each IF output.
 
 The power-down figure is the current into VDD plus the current that the bench's IBIAS mirror
 delivers into the pin, with the logic in d_cosim. The logic's own leakage from the flow's power
