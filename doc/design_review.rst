@@ -223,25 +223,29 @@ one operating point of the split degeneration at ss_cold run in a scratch copy (
        against 1.65 um² for the other switches.
      - high
      - The quad is one diffusion with two dummy gates at each end at its own pitch.
-     - ``make layout``; TESTS_R25
+     - ``make layout``; ``test_quad_switches_have_equal_areas``,
+       ``test_quad_dummies_are_at_the_ends``
    * - R26
      - Via2 cuts on the DC paths carried their rating or more at 90 C: three cuts for 1.45 mA on
        each DP/DN riser, two for 1.08 mA at the top of each IF riser, one for 0.45 mA at each R_L.
      - high
      - Every cut on a DC path carries at most half its rating at ff_hot, as arrays.
-     - TESTS_R26
+     - ``test_cuts_carry_at_most_half_their_rating_at_ff_hot``; licon has no rating in the
+       technology LEF, so ``test_licon_has_a_rating`` stays in as a listed miss
    * - R27
      - About 180 ohm of gate resistance per side (12 um fingers contacted at one end) was in no
        simulation, and cost about 1 dB of noise figure at tt on the schematic.
      - high
      - Gates contacted at both ends with shorter fingers, at most 10 ohm per side by calculation.
-     - COVER_R27
+     - ``test_gate_resistance_at_most_10_ohm_per_side``,
+       ``test_gate_resistance_counts_match_the_gds``; the noise bench carries the high-end figure
+       (13.5 ohm per side), the datasheet's section on gate resistance
    * - R28
      - Each LO riser crossed only its own side's DP and IF tracks, so LOBP coupled 1.74 fF to DP
        and 1.08 fF to DN.
      - medium
      - The DP/DN and IF tracks run past both LO risers.
-     - ``make layout`` prints the eight couplings; COVER_R28
+     - ``make layout`` prints the eight couplings; ``test_lo_couplings_agree``
    * - R29
      - ``make twotone`` typed in the noise figure, the pre-trim and comparator spreads and the DAC
        step, so a gain three times too low left its trim statistics bit for bit the same.
@@ -283,18 +287,20 @@ one operating point of the split degeneration at ss_cold run in a scratch copy (
        ``unknown_outputs`` was printed.
      - medium
      - Each logic bench prints its counts before any guard can stop it.
-     - TESTS_R33
+     - ``test_reset_bug_shows_as_unknown_outputs`` and the tally tests in
+       ``tests/test_logic_scripts.py``
    * - R34
      - A slack of -0.4 ps printed as -0.000 and passed.
      - low
      - Slacks are printed unrounded.
-     - TESTS_R34
+     - ``test_slack_of_minus_four_tenths_of_a_picosecond_prints_negative``
    * - R35
      - CI took 2279 s of wall time on 8 cores and about 14,500 s of CPU.
      - high
      - Records cut to the windows they read, and the crossed-comparator fault aimed at a short
        bench of the search's first decisions.
-     - ``.ci/run`` prints its wall time and CPU sum; COVER_R35
+     - ``.ci/run`` prints its wall time and CPU sum; the design note "CI records cut to the
+       windows they read"; the row ``search_decisions``, which the crossed-comparator fault fails
    * - R36
      - Once the bias cell is drawn, a fault planted in ``bias.sch`` alone changes nothing that is
        simulated.
@@ -320,7 +326,7 @@ one operating point of the split degeneration at ss_cold run in a scratch copy (
        stripes are IF nets.
      - medium
      - Two dummies at each end in the same diffusion, declared in ``quad.sch`` and matched by LVS.
-     - LVS of the core; TESTS_R25
+     - LVS of the core; ``test_quad_dummies_are_at_the_ends``
    * - R40
      - The lock gained ``blocks.limits.toml``, which the project had not copied, so both
        configurations failed their lock check.

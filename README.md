@@ -1,7 +1,7 @@
 # Cesmix
 
 Cesmix is a self-calibrating double-balanced downconversion mixer for a duty-cycled 915 MHz receiver
-in SKY130. A degenerated transconductor drives an NMOS switching quad from a DC-coupled CML LO buffer
+in SKY130. A transconductor with split degeneration drives an NMOS switching quad from a DC-coupled CML LO buffer
 (913 MHz, low side), and resistive IF loads with PMOS current sources under common-mode feedback give
 a 2 MHz IF. On every rising edge of EN the mixer powers up and a 6-bit successive-approximation search
 trims a current DAC until a comparator at the IF outputs sees no differential offset.
@@ -24,24 +24,25 @@ trims a current DAC until a comparator at the IF outputs sees no differential of
 
 ## Design
 
-The transconductor is a differential common-source pair (96/0.15 um per side) with 1.5 mA sinks
-and a 129 ohm degeneration resistor between the sources, so no DC current flows in it. The gates
-are biased from a replica through 2 kohm, a time constant of 40 ns with the 20 pF DC blocks. The
-replica runs at 0.38 mA, because at every wake it must charge both DC blocks from zero before the
-first trial bit. The quad is four 60/0.15 um switches driven by a one-stage CML buffer. The IF
-loads are 1.44 kohm poly resistors to VDD, each drawn as two series halves, beside PMOS sources
-(640/1 um) that carry about three quarters of the quad current. The common-mode loop sets the IF
-common mode to 0.69 VDD, which leaves each PMOS source about 0.15 V of swing before it leaves
-saturation.
+The transconductor is a differential common-source pair (96/0.15 um per side) whose degeneration
+is split into two halves, one from each source to a single 3 mA tail at the centre. The tail's
+noise then reaches both sources alike and cancels at the IF, while the differential half-circuit
+keeps its gm Rs of about 1 per side. The gates are biased from a replica through 2 kohm, a time
+constant of 40 ns with the 20 pF DC blocks, and the replica copies the drop of R_deg/2 with its
+own resistor. The replica runs at 0.38 mA, because at every wake it must charge both DC blocks
+from zero before the first trial bit. The quad is four 60/0.15 um switches driven by a one-stage
+CML buffer. The IF loads are 1.44 kohm poly resistors to VDD, each drawn as two series halves,
+beside PMOS sources (640/2 um) that carry about three quarters of the quad current. The long
+channel gives the sources a larger overdrive and less noise current for the same current. The
+common-mode loop sets the IF common mode to 0.69 VDD. Its amplifier pulls PG down at wake through
+a start-up boost of up to 400 uA, because the longer sources doubled the load on PG.
 
-The trim DAC steers binary-weighted unit sinks between IFP and IFN in steps of about 1.85 mV at
-the IF, from the whole-circuit schematic run at tt with the codes forced that the design note "Trim
-step smaller than planned" records; it has not been run again on the extracted core. While CMPEN
-is high a half-step sink on IFN centres the one-sided result of the search. The comparator is a
-resistively loaded preamplifier, sized by hand for a gain near 8, ahead of a StrongARM, whose
-outputs drive a NOR latch that is held reset while CMPEN is low. The logic waits two clock
-periods after its synchroniser, then decides one bit per clock period, and DONE rises on the 11th
-rising clock edge after EN.
+The trim DAC steers binary-weighted unit sinks between IFP and IFN in steps of about 1.9 mV at
+the IF. While CMPEN is high a half-step sink on IFN centres the one-sided result of the search.
+The comparator is a resistively loaded preamplifier, sized by hand for a gain near 8, ahead of a
+StrongARM, whose outputs drive a NOR latch that is held reset while CMPEN is low. The logic waits
+two clock periods after its synchroniser, then decides one bit per clock period, and DONE rises on
+the 11th rising clock edge after EN.
 
 Every bias current is mirrored from IBIAS. While EN is low, a switch in series with the IBIAS pin
 opens and the mirror gates are held at VSS, so the pin draws no current and every block is off.
@@ -95,8 +96,8 @@ What the layout leaves open:
 The eight leaf cells in `xschem/` are drawn with wires. Signal flows left to right, VDD is at the
 top and VSS at the bottom, and the differential halves are mirrored. In six cells the size reason
 of each device stands beside it. In the comparator and the trim DAC it stands beside each group
-of devices that share one size (a latch pair, a row of unit sinks). gm, quad and ifload are placed as `layout/core.tcl` places them, so the
-schematic and the layout read alike. The larger cells are drawn as wired groups whose bias and
+of devices that share one size (a latch pair, a row of unit sinks). gm, quad and ifload are
+placed as `layout/core.tcl` places them, so the schematic and the layout read alike. The larger cells are drawn as wired groups whose bias and
 control nets are joined by labels. The trim DAC is a regular array that `xschem/cal_cells.py`
 types out, and its output says so. The comparator is drawn by hand.
 
@@ -119,9 +120,31 @@ are joined through the switches. The IF capacitance comes from an .ac and the lo
 from a sweep of the IF current. The bench runs one transistor conversion of its own and prints
 the model's error against it, with each term of the gain apart.
 
-`make twotone` fits the model at each corner through the model bench, then runs the two-tone
-records over input level, the SFDR and the trim statistics over 2000 fixed seeds on the model,
-and writes build/twotone.md. The datasheet gives its figures, which all come from the model.
+`make twotone` runs the two-tone records over input level, the SFDR in 1 MHz about the IF and
+the trim statistics over 2000 fixed seeds on the model at each corner, and writes
+build/twotone.md. It types in no circuit figure. Each comes from a record of runs at the corner
+it models, under build/model_inputs, and the loader refuses a record of another corner:
+
+| Figure | Run | Written by |
+|---|---|---|
+| SSB noise figure | the noise bench at the corner | `make model-inputs` |
+| offset before trim | the offset rows' 12 mismatch samples at the corner | `make mismatch` |
+| comparator offset, mean and sigma | `benches/model_comparator.sp`, the comparator alone, 30 seeded samples | `make model-inputs` |
+| comparator noise per decision | the same deck, a `.noise` run of the preamplifier | `make model-inputs` |
+| DAC code-to-offset table | `benches/model_dac.sp`, every code forced, CMPEN low and high | `make model-inputs` |
+
+Every strobe of the modelled search adds its own noise to a static comparator offset, and the
+search runs on the simulated DAC table, so a wrong decision or a missing code shows in the
+residual. A seed drawn beyond every simulated sample is counted and marked as an extrapolation of
+the Gaussian fit. The design note "Circuit figures of the model's long records" gives the
+commands and the figures of each record.
+
+The model's tests were tried against 36 mutations of the model code, each run once on a scratch
+copy (commit 3664d43). A test fails on every one of them, among them the gain terms at a non-zero
+EMF for both signs of c3, the worst intercept with unequal fundamentals in both orders, a record
+with a DP/DN loss other than 1, the NaN check of the record reader, the factor 2 in the bench's
+differential current and load resistance, and fifteen mutations of `corner_results`. The design
+note "Mutations of the model code" lists each with the test that fails on it.
 
 ## Logic and flow
 
