@@ -96,10 +96,13 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@ || { echo "Magic wrote no $@ (see $(@D)/core.log)"; exit 1; }
 
 # The plot of the drawn core in doc/ is redrawn from the GDS that this writes. The couplings from
-# LOBP and LOBN to DP, DN, IFP and IFN come from a Magic extraction of their own.
+# LOBP and LOBN to DP, DN, IFP and IFN, and the quad dummies' load on the IF nets, come from a Magic
+# extraction of their own; the gm pair's gate resistance is calculated from the drawing.
 layout: setup netlists build/layout/core.gds build/netlists/core.spice
 	signoff run signoff/core.toml
 	$(VENV)/bin/python layout/couplings.py
+	$(VENV)/bin/python layout/dummies.py
+	$(VENV)/bin/python layout/gate_resistance.py
 	$${PYTHON_EXE:?PYTHON_EXE names the Python that has the klayout module} layout/plot.py
 
 # DATASHEET
