@@ -200,7 +200,7 @@ DONE, IBIAS drawing nothing in power-down) are in the datasheet.
 |---|---|
 | xschem/ | the eight leaf cells, drawn with wires and netlisted into build/netlists by `make netlists`; `cal_cells.py` types out the trim DAC schematic |
 | spice/ | `core.spice` (gm, quad and ifload as one cell) and `cesmix.spice`, hand-written, with estimated wire loads on the nets outside the core |
-| layout/ | `core.tcl`, the Magic script of the drawn core, and `plot.py`, which draws its picture |
+| layout/ | `core.tcl`, the Magic script of the drawn core; `plot.py`, which draws its picture; `couplings.py` and `dummies.py`, which read the LO couplings and the quad dummies' IF load from an extraction; `gate_resistance.py`, the gm pair's gate resistance by calculation; `cuts.py` and `dc_paths.sp`, which the cut-count test uses |
 | rtl/ | `cesmix_cal.sv`, its d_cosim wrapper, the behavioural analog model, the testbench, the reset test and `run.py`, which builds and runs both |
 | flow/ | the ORFS configuration and constraints of `cesmix_cal` and `run.py`, which runs the flow and reads its reports |
 | benches/ | one ngspice deck per bench, the post scripts that measure their records, the bench IBIAS mirror, and the crossings and mismatch runners |
