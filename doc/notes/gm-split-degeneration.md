@@ -43,7 +43,11 @@ With the CMFB amplifier changed for start-up, the rows read as follows on the ex
 | supply current in the wake bench, mA | at most 9 | 5.20 | 5.05 | 5.29 |
 | CMFB phase margin, deg (crossover, MHz) | at least 45 | 74.0 (4.87) | 70.0 (5.65) | 77.5 (4.09) |
 | power-down current, uA | at most 5 | | | 0.635 |
+| core's conversion gain (`signoff/core.toml`), dB | at least 8 | 13.91 | 14.50 | 12.58 |
+| two-tone IIP3 at -30 dBm per tone (stretch), dBm | at least -4 | -2.57 | | |
 | model's conversion gain, dB, and its error against transistors | at least 8, at most 1 | 14.02, 0.102 | | |
+
+The two-tone IIP3 at tt fell from -0.87 dBm in CI at 3886977 to -2.57 dBm. We have not traced the cause; the two-tone sees the IF loads compress, which the three-point estimate does not.
 
 The offset bench at tt, 12 mismatch samples, gives a trimmed offset of at most 1.80 mV (sample 12), an untrimmed offset of at most 6.93 mV (sample 8) and final codes at least 27 codes inside either end of the DAC.
 
