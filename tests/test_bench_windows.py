@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import subprocess
 import sys
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 from model import measure
+import scripts
 
 ROOT = Path(__file__).parents[1]
 LO = 913e6
@@ -17,10 +17,7 @@ VDD = 1.8
 
 
 def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load(f"benches/{name}.py")
 
 
 def write_record(path, columns):

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import shutil
@@ -6,6 +5,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -159,10 +160,7 @@ def count_cuts(paths):
 
 
 def couplings_module():
-    spec = importlib.util.spec_from_file_location("couplings", ROOT / "layout/couplings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("layout/couplings.py")
 
 
 @pytest.fixture(scope="module")
@@ -230,10 +228,7 @@ def test_lo_couplings_agree(extracted):
 
 
 def gate_resistance_module():
-    spec = importlib.util.spec_from_file_location("gate_resistance", ROOT / "layout/gate_resistance.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("layout/gate_resistance.py")
 
 
 def test_gate_resistance_at_most_10_ohm_per_side():

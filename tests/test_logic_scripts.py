@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -7,18 +6,13 @@ from pathlib import Path
 
 import pytest
 
+import scripts
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-rtl_run = load("rtl/run.py", "rtl_run")
-flow_run = load("flow/run.py", "flow_run")
+rtl_run = scripts.load("rtl/run.py")
+flow_run = scripts.load("flow/run.py")
 
 
 # RTL COUNT LINES

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 from pathlib import Path
 
@@ -6,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import measure
+import scripts
 
 RS = 100.0
 LO = 913e6
@@ -518,10 +518,7 @@ EXPECTED_GROUPS = {
 
 
 def noise_post():
-    spec = importlib.util.spec_from_file_location("noise_post", Path(__file__).parents[1] / "benches" / "noise_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/noise_post.py")
 
 
 def test_device_nets_of_the_schematic_case():

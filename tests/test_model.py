@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import shutil
@@ -12,6 +11,7 @@ import pytest
 from model import bench, calibration, fit, inputs, measure, mixer, twotone
 from model.bench import BenchError, read_prints, wire_loads
 from model.twotone import read_figures
+import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 R_LOAD = 1000.0
@@ -484,10 +484,7 @@ def test_log_figures_take_the_last_print_and_refuse_a_missing_one(tmp_path):
 
 def load_mismatch():
     sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("mismatch", ROOT / "benches" / "mismatch.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/mismatch.py")
 
 
 def test_mismatch_writes_the_record_of_its_corner(tmp_path, monkeypatch):

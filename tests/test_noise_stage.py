@@ -1,9 +1,9 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from model import measure
+import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/noise_split_stage.sp"
@@ -11,10 +11,7 @@ GM = "xdut.xcore.xgm."
 
 
 def noise_post():
-    spec = importlib.util.spec_from_file_location("noise_post", ROOT / "benches/noise_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/noise_post.py")
 
 
 @pytest.fixture(scope="module")
