@@ -22,6 +22,95 @@ trims a current DAC until a comparator at the IF outputs sees no differential of
                   +------------------- TRIM[5:0], CMPEN <-------+
 ```
 
+## Results
+
+Every row of the specification is met at every corner that it names, with the core (gm, quad and
+IF load) drawn and extracted. The figures are the worst over the row's corners (tt, ss_cold and
+ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. They come from the
+`.ci/run` of commit 1a929e6 in a clean clone beside the shared lock with an empty HOME, which ended
+in SIGNOFF PASS for both configurations. "Extracted" means the core's capacitance-only extraction
+with lobuf, bias, cmfbamp, trimdac and comparator as schematics with estimated wire loads.
+
+| Row | Limit | Worst figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| conversion gain | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion |
+| IIP3, three-point estimate | at least -6 dBm | +3.37 dBm | ss_cold | extracted | conversion |
+| SSB noise figure, estimate from .noise | at most 18 dB | 13.94 dB | ss_cold | extracted | noise |
+| IF offset after trim | at most 8 mV | 1.80 mV | tt, sample 12 | extracted | offset |
+| final code inside the DAC | at least 1 code | 27 codes | tt, sample 8 | extracted | offset |
+| enable to calibrated IF | at most 1500 ns | 1099.3 ns | every corner | extracted | wake |
+| enable to IF common mode within 10 mV | at most 450 ns | 360.4 ns | ff_hot | extracted | wake |
+| gain of the whole circuit after calibration, tt | at least 8 dB | 13.92 dB | tt | extracted | wake |
+| gain of the whole circuit after calibration | at least 8 dB | 12.60 dB | ff_hot | extracted | wake |
+| supply current | at most 9 mA | 5.20 mA | tt | extracted | wake |
+| power-down current | at most 5 uA | 0.64 uA | ff_hot | extracted | powerdown |
+| CMFB phase margin | at least 45 deg | 70.0 deg | ss_cold | extracted | cmfb |
+| model against transistors | at most 1 dB | 0.126 dB | ss_cold | model and extracted | model |
+| model's conversion gain (own row) | at least 8 dB | 12.67 dB | ff_hot | model | model |
+| wrong decisions of the search's first two strobes (own row) | 0 | 0 | every corner | extracted | search |
+| RTL testbench failures | 0 | 0 | none | Icarus | rtl |
+| unknown outputs in the reset test | 0 | 0 | none | Icarus | rtl |
+| flow violations | 0 | 0 | slow and fast Liberty | flow's routed layout | flow |
+| setup slack | at least 0 ns | 26.53 ns | ss_100C_1v60 | flow's routed layout | flow |
+| hold slack | at least 0 ns | 0.177 ns | ff_n40C_1v95 | flow's routed layout | flow |
+| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion of the core |
+| two-tone IIP3 (stretch) | at least -4 dBm | -2.57 dBm | tt | extracted | twotone |
+| SSB noise figure (stretch) | at most 14 dB | 13.94 dB | ss_cold | extracted | noise |
+| IF offset before trim (stretch) | at most 8 mV | 6.93 mV | tt, sample 8 | extracted | offset |
+
+The core passes DRC (Magic and KLayout) and LVS in the same run, and all four planted faults are
+caught: the crossed comparator inputs by `search_decisions` (4 wrong decisions at every corner),
+the NB copy mirror of the bias cell at a tenth of its width by `model_gain` (-0.48 to 5.97 dB over
+the corners), one quad drain on the wrong IF output by LVS, and the logic keeping the trial bit on
+CMP low by the RTL testbench (157 failures). `doc/datasheet.md` holds the figures of each bench by
+corner, the model's long records, the crossings and mismatch records, and the main curves.
+
+### CI time
+
+That run took 1445 s of wall time on 8 cores, against an aim of 1800 s, and 8545 s of CPU summed
+over every child process (the shell's `times`), against 11,000 s. `make test` runs the mixer's
+configuration with `-j 7` and the core's with `-j 1`. The table gives the seconds of each bench
+and check, from the creation and last write of each run's log (`benches/cpu_table.py` over the run
+folders of that run). Each simulation has one thread, so this is close to its CPU time.
+
+| Configuration | Bench or check | Runs | Seconds |
+|---|---|---:|---:|
+| cesmix | spec/offset | 12 | 4151 |
+| cesmix | spec/wake | 3 | 1270 |
+| cesmix | spec/conversion | 3 | 1223 |
+| core | spec/conversion | 3 | 641 |
+| cesmix | spec/model | 3 | 483 |
+| cesmix | faults/gm_mirror/run/spec/model | 3 | 374 |
+| cesmix | faults | 3 | 306 |
+| cesmix | spec/twotone | 1 | 201 |
+| cesmix | spec/search | 3 | 99 |
+| cesmix | faults/crossed_comparator/run/spec/search | 3 | 79 |
+| cesmix | spec/flow | 1 | 60 |
+| cesmix | spec/powerdown | 1 | 33 |
+| cesmix | spec/noise | 3 | 25 |
+| core | drc | 1 | 13 |
+| core | faults | 1 | 5 |
+| cesmix | spec/cmfb | 3 | 4 |
+| core | cells | 1 | 3 |
+| core | faults/quad_drain/run/cells | 1 | 3 |
+| cesmix | cells | 1 | 2 |
+| cesmix | faults/crossed_comparator/run/cells | 1 | 2 |
+| cesmix | faults/gm_mirror/run/cells | 1 | 2 |
+| cesmix | faults/logic_keep_bit/run/spec/rtl | 1 | 0 |
+| cesmix | spec/rtl | 1 | 0 |
+| all | | 54 | 8979 |
+
+The offset bench's 12 samples take almost half of the CPU. The records of the long benches are cut
+to the windows that their post scripts read, and the crossed-comparator fault runs the short search
+bench instead of three wake records. The design note "CI records cut to the windows they read"
+compares each cut with the figure it replaced on the same circuit.
+
+### Not met or not built
+
+`signoff/pending` lists every figure that is not met and every part of the specification that is
+not built, and CI prints it. Every row and stretch row is met. The one open item is that lobuf,
+cmfbamp, bias, trimdac and comparator are not drawn yet.
+
 ## Design
 
 The transconductor is a differential common-source pair (96/0.15 um per side) whose degeneration
@@ -76,8 +165,26 @@ kit's device generators and joins them with rectangles and vias. The matching is
 
 `layout/plot.py` draws the picture above from the GDS that `make layout` writes, and
 `layout/couplings.py` prints the eight LO couplings from an extraction of its own. The core takes
-24,323 um² and the extraction adds 1,917 fF of wiring capacitance, as printed by `signoff run
-signoff/core.toml --only drc,lvs,pex` at commit c8bcc6a.
+24,323 um² and the extraction adds 1,917 fF of wiring capacitance, as printed by the `signoff run
+signoff/core.toml` of the CI run at 1a929e6.
+
+These checks of the drawn core passed in the CI run at 1a929e6, and the couplings are as
+`layout/couplings.py` printed them on that run's GDS:
+
+- The four switches of the quad have equal drain and source areas within 5% in the extracted
+  netlist, and the four dummies sit at the ends (`tests/test_layout.py`).
+- Every cut array on a DC path carries at most half the rating of its layer in the kit's
+  technology LEF at the branch currents of an ff_hot operating point that the test runs. The LEF
+  gives licon no rating, so that check stays in as a listed miss.
+- The gm pair's gate resistance is 9.22 ohm (RFP) and 8.99 ohm (RFN) by calculation at the kit's
+  nominal values, and 13.46 and 13.18 ohm at its high-end values. The noise bench carries 13.5 ohm
+  per side, which costs 0.18 dB of noise figure at tt. The datasheet gives the calculation.
+
+| LO coupling, fF | DP | DN | IFP | IFN |
+|---|---|---|---|---|
+| from LOBP | 1.359 | 1.556 | 1.508 | 1.404 |
+| from LOBN | 1.303 | 1.619 | 1.440 | 1.375 |
+| difference | +0.056 | -0.063 | +0.068 | +0.029 |
 
 What the layout leaves open:
 
@@ -97,9 +204,10 @@ The eight leaf cells in `xschem/` are drawn with wires. Signal flows left to rig
 top and VSS at the bottom, and the differential halves are mirrored. In six cells the size reason
 of each device stands beside it. In the comparator and the trim DAC it stands beside each group
 of devices that share one size (a latch pair, a row of unit sinks). gm, quad and ifload are
-placed as `layout/core.tcl` places them, so the schematic and the layout read alike. The larger cells are drawn as wired groups whose bias and
-control nets are joined by labels. The trim DAC is a regular array that `xschem/cal_cells.py`
-types out, and its output says so. The comparator is drawn by hand.
+placed as `layout/core.tcl` places them, so the schematic and the layout read alike. The larger
+cells are drawn as wired groups whose bias and control nets are joined by labels. The trim DAC is
+a regular array that `xschem/cal_cells.py` types out, and its output says so. The comparator is
+drawn by hand.
 
 When the schematics were redrawn (commit da4ede7), netgen compared each new netlist with the one
 before it. All eight cells matched uniquely with equivalent pins and identical device parameters.
@@ -166,27 +274,6 @@ outside the tree. The clock is 100 ns with a 5% derate (0.95 early, 1.05 late), 
 path, and the flow repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners
 with a HOLD_SLACK_MARGIN of 0.1 ns. The slow corner's 1.60 V is below the mixer's 1.71 V, so it
 is the harder case for setup. No KLayout DRC or LVS is run on the flow's GDS.
-
-## Results
-
-`doc/datasheet.md` holds every row of the specification with its limit, figure, corner, source
-and run, the figures of each bench by corner, the model's figures, the crossings and mismatch
-records, and the main curves.
-
-The last `.ci/run`, in a clean clone of commit 3886977 beside the shared lock with an empty HOME,
-ended in SIGNOFF PASS for both configurations, with every row met, the stretch two-tone row met, the
-two other stretch rows missed and all four planted faults caught. It took 2279 s of wall time on 8
-cores, over the 30 minute aim. The mixer's rows took 1341 s and its faults 919 s. Most of the fault
-time is the crossed-comparator fault, whose ff_hot wake started only after its tt and ss_cold wakes
-had finished, so that one 2.4 us wake ran alone for about 450 s at the end. The core's configuration
-spent 476 s of its one core on its conversion row.
-
-### Not met or not built
-
-`signoff/pending` lists every figure that is not met and every part of the specification that is
-not built, and CI prints it. The stretch noise figure and the stretch offset before trim are
-missed, and CI takes longer than its 30 minute aim. The comparator's PB port reaches no device and
-stays until its instance line changes.
 
 ## Running it
 
