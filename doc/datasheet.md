@@ -2,7 +2,7 @@
 
 Cesmix is a double-balanced active downconversion mixer for a duty-cycled 915 MHz receiver in
 SKY130. It takes the RF from a 100 ohm differential source, mixes it with a 913 MHz low-side LO
-and gives a 2 MHz IF with 12 to 15 dB of voltage conversion gain over the corners. Every time EN
+and gives a 2 MHz IF with 12.6 to 14.5 dB of voltage conversion gain over the corners. Every time EN
 rises, the mixer powers up from zero current and trims its own IF offset with a 6-bit
 successive-approximation search, and it is calibrated about 1.1 us after EN.
 
@@ -10,17 +10,17 @@ successive-approximation search, and it is calibrated about 1.1 us after EN.
 
 The RF drives a degenerated common-source pair (96/0.15 um per side) straight from the pins. Its
 degeneration is split into two halves, one from each source to a single 3 mA tail, so the tail's
-noise reaches both IF outputs alike and cancels between them. The pair's gates are biased from a replica
-through 2 kohm, so with the off-chip 20 pF DC blocks they settle with a 40 ns time constant after
+noise reaches both IF outputs alike and cancels between them. The pair's gates are biased from a
+replica through 2 kohm, so with the off-chip 20 pF DC blocks they settle with a 40 ns time constant after
 each wake. An NMOS quad of four 60/0.15 um switches, drawn common-centroid, commutates the pair's
 current at the LO, driven by a DC-coupled CML buffer. Each IF output has a 1.44 kohm poly load to
 VDD beside a 640/2 um PMOS source that carries about three quarters of the quad current, and a
 common-mode loop holds the IF at 0.69 VDD.
 
-A 6-bit binary current DAC steers unit sinks between IFP and IFN in steps of about 1.85 mV at the
-IF and spans about 58 mV either way around mid code. A preamplifier and a StrongARM comparator
-sample the IF offset on the falling clock edge, and the search logic `cesmix_cal` decides one bit
-per clock period. While CMPEN is high, a half-step sink on IFN centres the one-sided result of the
+A 6-bit binary current DAC steers unit sinks between IFP and IFN in steps of about 1.9 mV at the
+IF and spans about 59 mV either way around mid code (forced codes at tt, `make model-inputs`). A
+preamplifier and a StrongARM comparator sample the IF offset on the falling clock edge, and the
+search logic `cesmix_cal` decides one bit per clock period. While CMPEN is high, a half-step sink on IFN centres the one-sided result of the
 search. After DONE the comparator is off and the code holds until EN falls.
 
 Every bias current is mirrored from IBIAS. While EN is low, the IBIAS pin is switched open, the
@@ -76,68 +76,74 @@ trimdac and comparator as schematics with estimated wire loads. Each figure is t
 corners that its row names (tt, ss_cold and ff_hot unless marked) and, for the offset rows, over 12
 fixed-seed mismatch samples at tt. Source says whether a figure comes from the extracted core, the
 schematic or the model. The figures are from the `signoff run` of `.ci/run` in a clean clone of
-commit 3886977 beside the shared lock, with an empty HOME, which ended in SIGNOFF PASS for both
+commit 1a929e6 beside the shared lock, with an empty HOME, which ended in SIGNOFF PASS for both
 configurations.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| conversion gain | at least 8 dB | 12.37 dB | ff_hot | extracted | conversion |
-| IIP3, three-point estimate | at least -6 dBm | +3.45 dBm | ff_hot | extracted | conversion |
-| SSB noise figure (estimate from .noise) | at most 18 dB | 16.12 dB | ss_cold | extracted | noise |
-| IF offset after trim | at most 8 mV | 2.07 mV | tt, sample 8 | extracted | offset |
-| final code inside the DAC | at least 1 code | 25 codes | tt, sample 2 | extracted | offset |
+| conversion gain | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion |
+| IIP3, three-point estimate | at least -6 dBm | +3.37 dBm | ss_cold | extracted | conversion |
+| SSB noise figure (estimate from .noise) | at most 18 dB | 13.94 dB | ss_cold | extracted | noise |
+| IF offset after trim | at most 8 mV | 1.80 mV | tt, sample 12 | extracted | offset |
+| final code inside the DAC | at least 1 code | 27 codes | tt, sample 8 | extracted | offset |
 | enable to calibrated IF | at most 1500 ns | 1099.3 ns | every corner | extracted | wake |
-| enable to IF common mode within 10 mV | at most 450 ns | 292.4 ns | ss_cold | extracted | wake |
-| gain of the whole circuit after calibration, tt | at least 8 dB | 13.78 dB | tt | extracted | wake |
-| gain of the whole circuit after calibration | at least 8 dB | 12.38 dB | ff_hot | extracted | wake |
-| supply current | at most 9 mA | 5.21 mA | tt | extracted | wake |
-| power-down current | at most 5 uA | 0.63 uA | ff_hot | extracted | powerdown |
-| CMFB phase margin | at least 45 deg | 68.7 deg | ss_cold | extracted | cmfb |
-| model against transistors | at most 1 dB | 0.129 dB | ss_cold | model and extracted | model |
-| model's conversion gain (our own row) | at least 8 dB | 12.49 dB | ff_hot | model | model |
+| enable to IF common mode within 10 mV | at most 450 ns | 360.4 ns | ff_hot | extracted | wake |
+| gain of the whole circuit after calibration, tt | at least 8 dB | 13.92 dB | tt | extracted | wake |
+| gain of the whole circuit after calibration | at least 8 dB | 12.60 dB | ff_hot | extracted | wake |
+| supply current | at most 9 mA | 5.20 mA | tt | extracted | wake |
+| power-down current | at most 5 uA | 0.64 uA | ff_hot | extracted | powerdown |
+| CMFB phase margin | at least 45 deg | 70.0 deg | ss_cold | extracted | cmfb |
+| model against transistors | at most 1 dB | 0.126 dB | ss_cold | model and extracted | model |
+| model's conversion gain (our own row) | at least 8 dB | 12.67 dB | ff_hot | model | model |
+| wrong decisions of the search's first two strobes (our own row) | 0 | 0 | every corner | extracted | search |
 | RTL testbench | 0 failures | 0 | none | Icarus | rtl |
 | reset test | 0 unknown outputs | 0 | none | Icarus | rtl |
 | flow violations | 0 | 0 | slow and fast Liberty | flow's routed layout | flow |
 | setup slack | at least 0 ns | 26.53 ns | ss_100C_1v60 | flow's routed layout | flow |
 | hold slack | at least 0 ns | 0.177 ns | ff_n40C_1v95 | flow's routed layout | flow |
-| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.37 dB | ff_hot | extracted | conversion of the core |
-| two-tone IIP3 (stretch) | at least -4 dBm | -0.87 dBm | tt | extracted | twotone |
-| SSB noise figure (stretch) | at most 14 dB | 16.12 dB, missed | ss_cold | extracted | noise |
-| IF offset before trim (stretch) | at most 8 mV | 11.43 mV, missed | tt, sample 2 | extracted | offset |
+| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion of the core |
+| two-tone IIP3 (stretch) | at least -4 dBm | -2.57 dBm | tt | extracted | twotone |
+| SSB noise figure (stretch) | at most 14 dB | 13.94 dB | ss_cold | extracted | noise |
+| IF offset before trim (stretch) | at most 8 mV | 6.93 mV | tt, sample 8 | extracted | offset |
 
 All four planted faults are caught in the same run. With the comparator inputs crossed in `cesmix`,
-`wake_time` reads the record's length (2347.5 ns) at every corner, with the search at code 0 and 53
-to 62 mV left. With one quad drain drawn to the wrong IF output, LVS of the core fails. With the NB
-copy mirror of the bias cell at a tenth of its width, the model's c1 falls to 1.38 to 1.53 mS over
-the corners (3.53 to 3.64 mS without the fault), `model_gain` reads -0.80 to 5.55 dB over the
-corners, while the model still agrees with its own transistor run within 0.21 dB. With the logic
-keeping the trial bit on CMP low, the RTL testbench reports 157 failures.
+the search bench counts 4 wrong decisions of 4 at every corner, so `search_decisions` fails. With
+one quad drain drawn to the wrong IF output, LVS of the core fails. With the PMOS that feeds the NB
+diode of the bias cell at a tenth of its width, the tail current falls, and `model_gain` reads
+-0.48 to 5.97 dB over the corners. With the logic keeping the trial bit on CMP low, the RTL
+testbench reports 157 failures.
 
-The benches print more than their rows. Per corner, from the same CI run unless marked `sim`
-(`signoff sim signoff/cesmix.toml BENCH --corner C --samples 0` in a clean clone of commit db76b22,
-for the corners that no row asks of that bench). Those runs came before the schematics were redrawn
-with wires. netgen matches the netlists of then and now, and where CI at both commits gives a
-figure, the two differ by at most 0.02 (the three-point IIP3 at ss_cold and ff_hot).
+The benches print more than their rows. Per corner, from the same CI run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion gain, dB | 13.77 | 14.76 | 12.37 |
-| gain with each IF output displaced by a DC current, dB | 13.64 (0.142 V) | 14.60 (0.160 V) | 12.26 (0.120 V) |
-| three-point IIP3, dBm (gate offset read back within 0.1%) | +3.69 | +3.51 | +3.45 |
-| two-tone IIP3 at -30 dBm per tone, dBm | -0.87 | -1.30 (sim) | -0.43 (sim) |
-| SSB noise figure, dB | 15.48 | 16.12 | 14.93 |
-| IF common mode, V | 1.249 | 1.178 | 1.317 |
-| CMFB phase margin, deg, and unity-gain frequency, MHz | 71.7, 6.4 | 68.7, 7.1 | 74.6, 5.7 |
+| conversion gain, dB | 13.91 | 14.50 | 12.58 |
+| gain with each IF output displaced by a DC current, dB | 13.65 (0.145 V) | 14.15 (0.164 V) | 12.41 (0.122 V) |
+| three-point IIP3, dBm (gate offset read back within 0.4%) | +3.66 | +3.37 | +3.44 |
+| two-tone IIP3 at -30 dBm per tone, dBm | -2.57 | | |
+| SSB noise figure, dB | 13.51 | 13.94 | 13.23 |
+| IF common mode, V | 1.248 | 1.181 | 1.314 |
+| CMFB phase margin, deg, and unity-gain frequency, MHz | 74.0, 4.9 | 70.0, 5.7 | 77.5, 4.1 |
 | wake: enable to calibrated IF, ns, and clock edges to DONE | 1099.3, 11 | 1099.3, 11 | 1099.3, 11 |
-| wake: IF common mode within 10 mV, ns | 285.9 | 292.4 | 259.6 |
-| wake: gain after calibration, dB, and final code | 13.78, 32 | 14.76, 32 | 12.38, 32 |
-| supply current, mA | 5.21 | 5.07 | 5.30 |
-| offset after trim without mismatch, mV | | 0.26 (sim) | 0.22 (sim) |
-| power-down current, uA | 0.0059 (sim) | 0.0003 (sim) | 0.63 |
+| wake: IF common mode within 10 mV, ns | 320.9 | 337.4 | 360.4 |
+| wake: gain after calibration, dB, and final code | 13.92, 32 | 14.49, 32 | 12.60, 32 |
+| wake: residual IF offset after trim without mismatch, mV | 0.79 | 0.81 | 0.74 |
+| supply current, mA | 5.20 | 5.05 | 5.29 |
+| power-down current, uA | | | 0.64 |
 
-At tt the output noise is shared between the current sinks (30%), the PMOS load sources (26%),
-the gm pair (16%), the degeneration (12%), the source (7%), the switches (5%), the trim DAC (2%)
-and the load resistors (2%).
+No row asks for the two-tone bench at ss_cold and ff_hot or for the power-down bench at tt and
+ss_cold, so CI does not run them there.
+
+At tt the output noise is shared between the PMOS load sources (28.6%), the gm pair with its gate
+resistance (25.9%), the degeneration (20.6%), the source (10.3%), the switches (7.8%), the trim DAC
+(3.0%), the load resistors (3.0%) and the rest (under 1%). The tail's share is 0.0%, since its
+noise reaches both IF outputs alike. At ss_cold the PMOS sources take 31.3%.
+
+The two-tone IIP3 at tt fell from -0.87 dBm with the earlier transconductor (two sinks, PMOS
+sources at 640/1 um, CI at 3886977) to -2.57 dBm, while the three-point estimate stayed near
++3.5 dBm. The model, which holds the IF loads' compression, gives -2.68 dBm at tt against
++4.72 dBm for its transconductor alone, so the IF loads set the two-tone intercept. No run has
+traced which change to the loads moved it.
 
 ### Gate resistance of the gm pair
 
@@ -167,7 +173,7 @@ Poly is 48.2 ohm/sq and a licon on poly 152 ohm at nominal (55.8 ohm/sq and 252 
 high-end values). RFP is the larger side because its pin sits further along its line. The figure
 is at most 10 ohm per side at nominal, and `tests/test_layout.py` checks that and the cut counts
 in the GDS. The noise bench carries 13.5 ohm in series with each gate at every corner, the
-high-end figure. At tt it costs 0.18 dB of SSB noise figure, 13.51 dB against 13.33 dB with 1 mohm
+high-end figure. At tt it costs 0.18 dB of SSB noise figure, 13.51 dB against 13.33 dB with 1 milliohm
 (`signoff sim signoff/cesmix.toml noise --corner tt`, and the same with `--at
 gate_resistance=0.001`, at c9a8c2a, extracted core).
 
@@ -194,31 +200,29 @@ IF load, and a short lobuf transient). The conversion gain is (2/pi) c1 R_L with
 added in dB, where R_L is the IF load with the quad held in one state.
 
 These are from the model bench in the same CI run (the model, and the bench's own transistor
-conversion on the extracted core with lobuf, bias and cmfbamp). One corner takes about 2 min 12 s of
+conversion on the extracted core with lobuf, bias and cmfbamp). One corner takes about 2 min 40 s of
 one thread.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion gain, model, dB | 13.91 | 14.91 | 12.49 |
-| conversion gain, the bench's transistor run, dB | 13.79 | 14.78 | 12.38 |
-| model against transistors, dB | 0.117 | 0.129 | 0.105 |
-| (2/pi) c1 R_L, dB | 14.76 | 15.51 | 13.72 |
-| input network, dB | -0.28 | -0.26 | -0.31 |
+| conversion gain, model, dB | 14.02 | 14.64 | 12.67 |
+| conversion gain, the bench's transistor run, dB | 13.92 | 14.51 | 12.59 |
+| model against transistors, dB | 0.102 | 0.126 | 0.084 |
+| (2/pi) c1 R_L, dB | 15.08 | 15.66 | 14.07 |
+| input network, dB | -0.30 | -0.28 | -0.33 |
 | gm curvature at 10 mV EMF, dB | -0.0004 | -0.0003 | -0.0004 |
-| RF term at DP/DN, dB | +0.15 | +0.20 | +0.11 |
-| switching slope, dB | -0.04 | -0.04 | -0.08 |
-| load (LO-averaged conductance and pole against R_L), dB | -0.68 | -0.51 | -0.95 |
-| c1, mS | 3.576 | 3.534 | 3.644 |
-| c3, mA/V^3 | -2.254 | -1.987 | -2.501 |
-| switching slope Vs, V | 0.191 | 0.188 | 0.214 |
-| LO amplitude (LOBP - LOBN), V | 0.771 | 0.826 | 0.696 |
-| R_L,eff, ohm, and IF pole, MHz | 2226, 34.5 | 2506, 28.5 | 1876, 43.9 |
+| DP/DN term, dB | -0.017 | -0.014 | -0.018 |
+| switching slope, dB | -0.04 | -0.18 | -0.08 |
+| load (LO-averaged conductance and pole against R_L), dB | -0.70 | -0.56 | -0.97 |
+| c1, mS | 3.619 | 3.515 | 3.730 |
+| c3, mA/V^3 | -2.182 | -1.931 | -2.586 |
+| switching slope Vs, V | 0.195 | 0.305 | 0.217 |
+| LO amplitude (LOBP - LOBN), V | 0.771 | 0.824 | 0.695 |
+| R_L,eff, ohm, and IF pole, MHz | 2278, 33.2 | 2550, 27.7 | 1906, 42.6 |
 
-The RF term reads as a small gain at every corner, where a loss of 0.3 to 1 dB was expected from
-the DP/DN capacitance. We take it to come from the capacitance at the transconductor's sources,
-which the same .ac holds and which bypasses part of the degeneration at the RF. No run has
-separated the two. The load term is the larger one, because IFP and IFN are joined through the
-switches while the LO crosses.
+The DP/DN term, from the .ac at 915 MHz against 1 kHz with the quad held, is a loss of under
+0.02 dB at every corner. The load term is the larger one, because IFP and IFN are joined through
+the switches while the LO crosses.
 
 `make twotone` runs the long records on the model. It fits the model at each corner through the
 model bench, then runs the two-tone records over input level, the SFDR and the trim statistics over
