@@ -289,8 +289,10 @@ runs every bench at every corner, `make iip3 CORNER=ss_cold` one linearity estim
 `make netlists` and `make rtl` build the leaf netlists and the co-simulated logic. `make layout`
 draws the core, signs it off with `signoff/core.toml` and redraws its plot. `make rtl-bench` runs
 the logic's testbench and reset test, and `make flow` the logic's flow. `make crossings`,
-`make mismatch` and `make twotone` run outside CI and write their tables to `build/crossings.md`,
-`build/mismatch.md` and `build/twotone.md`, with the commit and any uncommitted inputs.
+`make mismatch`, `make model-inputs` and `make twotone` run outside CI and write their tables to
+`build/crossings.md`, `build/mismatch.md` and `build/twotone.md`, with the commit and any
+uncommitted inputs. `make twotone` needs the records of `make mismatch` and `make model-inputs`
+at each corner, and `CORNER=X` keeps all three to one corner.
 `make -j 3 datasheet` runs the tt wake, twotone and noise benches once more to keep their records,
 and `doc/plots.py` draws the datasheet's curves from them and from the figures of the last
 `make test`.

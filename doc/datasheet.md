@@ -351,16 +351,15 @@ targets of `make datasheet` kept from the tt runs of twotone, noise and wake at 
 (extracted core). The noise figure of that run is 15.48 dB and the wake's figures equal those of the table
 above.
 
-## Not met
+## Not met or not run
 
-- The stretch SSB noise figure of 14 dB is missed at every corner (16.12 dB at ss_cold, 14.93 dB
-  at ff_hot). The current sinks and the PMOS load sources give over half of the output noise, and
-  both would have to be halved.
-- The stretch row on the offset before trim (8 mV) is missed by one of the 12 tt samples in CI
-  (11.43 mV, sample 2) and by three of the 24 samples of `make mismatch`. The trimmed offset holds
-  in every sample.
-- `.ci/run` took 2279 s at 3886977, over the specification's 30 minute aim. The rows took 1341 s
-  and the faults 919 s, most of it the crossed-comparator fault, whose ff_hot wake started only
-  after the other two corners had finished.
+Every row and stretch row is met in the CI run at 1a929e6, which took 1445 s of wall time and
+8545 s of CPU, inside the aims of 1800 s and 11,000 s. These are open:
+
+- The stretch noise figure is met by 0.06 dB at ss_cold. The PMOS load sources give the largest
+  share of the output noise there (31%).
+- The gm pair's gate resistance is 9.22 ohm per side at the kit's nominal sheet and contact
+  values and 13.46 ohm at its high-end values. The noise bench carries the high-end figure.
+- The quad's dummies load IFP with 10.3 fF and IFN with nothing.
 - Not run: density and antenna checks of the core, wire resistance in its extraction, KLayout DRC
   and LVS of the flow's GDS, and any layout of lobuf, bias, cmfbamp, trimdac and comparator.
