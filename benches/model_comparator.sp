@@ -17,7 +17,7 @@ vinn inn cm dc {-vin/2}
 * STROBE: CMPEN high, CLK falls once at 20 ns
 vcmpen cmpen 0 {vdd}
 vclk clk 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-xcmp inp inn clk cmpen cmp nb pb vdd 0 comparator
+xcmp inp inn clk cmpen cmp nb vdd 0 comparator
 ccmp cmp 0 5f
 
 * Each trial starts from the operating point (reset), so no decision leans on the one before.

@@ -108,8 +108,10 @@ compares each cut with the figure it replaced on the same circuit.
 ### Not met or not built
 
 `signoff/pending` lists every figure that is not met and every part of the specification that is
-not built, and CI prints it. Every row and stretch row is met. The one open item is that lobuf,
-cmfbamp, bias, trimdac and comparator are not drawn yet.
+not built, and CI prints it. Every row and stretch row is met at the locked corners. Two items
+are open: lobuf, cmfbamp, bias, trimdac and comparator are not drawn yet, and the stretch noise
+figure is 14.03 dB, 0.03 dB over its 14 dB, at one crossing outside the locked corners (fast,
+1.89 V, 85 C, high passives; `make crossings` at ed34bfe).
 
 ## Design
 
@@ -320,4 +322,4 @@ DONE, IBIAS drawing nothing in power-down) are in the datasheet.
 | model/ | the behavioural model, its fits and search, the model bench, `make twotone`, and the measurement code (tone amplitudes, three-point and two-tone IIP3, wake and noise figures) |
 | signoff/ | `cesmix.toml` (the whole mixer), `core.toml` (the drawn core), the copied locked limits, and `pending` |
 | doc/ | the datasheet and its plots with `plots.py`, which draws them, the design review table, and notes on design failures |
-| tests/ | pytest tests of the measurement code, the model and the logic scripts; `cases/` holds hand-typed netlists and an Icarus bench of the search, `faults/` the planted faults' patches |
+| tests/ | pytest tests of the measurement code, the model, the logic scripts, the layout and the decks' instances against their cells' ports; `cases/` holds hand-typed netlists and an Icarus bench of the search, `faults/` the planted faults' patches |

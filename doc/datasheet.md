@@ -142,8 +142,10 @@ noise reaches both IF outputs alike. At ss_cold the PMOS sources take 31.3%.
 The two-tone IIP3 at tt fell from -0.87 dBm with the earlier transconductor (two sinks, PMOS
 sources at 640/1 um, CI at 3886977) to -2.57 dBm, while the three-point estimate stayed near
 +3.5 dBm. The model, which holds the IF loads' compression, gives -2.68 dBm at tt against
-+4.72 dBm for its transconductor alone, so the IF loads set the two-tone intercept. No run has
-traced which change to the loads moved it.
++4.72 dBm for its transconductor alone, so the IF loads set the two-tone intercept. The longer
+PMOS load sources moved it: on the schematic at tt, with only their length changed, the twotone
+bench gives -2.54 dBm at 640/2 um and -0.45 dBm at 640/1 um (scratch copies of ed34bfe; the
+design note "Transconductor: split degeneration for the stretch noise figure" gives the runs).
 
 ### Gate resistance of the gm pair
 
@@ -225,37 +227,43 @@ The DP/DN term, from the .ac at 915 MHz against 1 kHz with the quad held, is a l
 the switches while the LO crosses.
 
 `make twotone` runs the long records on the model. It fits the model at each corner through the
-model bench, then runs the two-tone records over input level, the SFDR and the trim statistics over
-2000 fixed seeds. This table is from its run in a worktree whose model, benches and circuits are
-those of commit ad2cd31, which took 6 min 52 s, and whose model figures equal those above. Every
-figure comes from the model.
+model bench, then runs the two-tone records over input level, the SFDR in 1 MHz about the IF and
+the trim statistics over 2000 fixed seeds. This table is from its run at commit ed34bfe, with the
+comparator-alone deck's instance mended as it is now committed (the comparator's eight nodes), on
+the extracted core (build/twotone.md). Its model figures equal those above. The noise figure, the
+spreads, the comparator's decision noise and the DAC steps come from records of runs at the same
+corner, and the rest from the model.
 
-| Figure (model) | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| two-tone IIP3 at -30 dBm per tone, dBm | -0.44 | -0.93 | -0.04 |
-| IIP3 of the transconductor alone (c1 and c3), dBm | +4.50 | +4.98 | +4.17 |
-| IM3 at -30 dBm per tone, 1 and 4 MHz, dBc | -59.1 | -58.1 | -59.9 |
-| input-referred noise in pi/2 of the IF pole, dBm | -81.2 | -81.3 | -80.7 |
-| SFDR, dB | 53.8 | 53.6 | 53.8 |
-| offset before trim, rms of 2000 seeds, mV | 5.02 | 5.42 | 4.57 |
-| offset after trim, rms and worst of 2000 seeds, mV | 1.19, 3.81 | 1.21, 4.09 | 1.17, 4.05 |
+| IIP3 of the transconductor alone (c1 and c3), dBm, model | +4.72 | +5.10 | +4.14 |
+| two-tone IIP3 at -30 dBm per tone, with the IF loads' compression, dBm, model | -2.68 | -3.19 | -1.57 |
+| IM3 at -30 dBm per tone, 1 and 4 MHz, dBc, model | -54.6 | -53.6 | -56.9 |
+| SSB noise figure, noise bench, dB | 13.51 | 13.94 | 13.23 |
+| input-referred noise in 1 MHz about the IF, dBm, model | -100.5 | -100.0 | -100.8 |
+| SFDR in 1 MHz about the IF, dB, model | 65.2 | 64.6 | 66.1 |
+| offset before trim, rms of the offset bench's 12 samples, mV | 3.68 | 3.77 | 3.64 |
+| comparator offset alone, mean and sigma of 30 samples, mV | +0.31, 0.68 | +0.27, 0.59 | +0.36, 0.85 |
+| noise per decision, comparator and IF, mV rms | 0.25, 0.22 | 0.19, 0.22 | 0.32, 0.20 |
+| DAC step at the IF, mean (least, largest), mV, forced codes | 1.93 (1.74, 1.94) | 2.00 (1.78, 2.02) | 1.72 (1.57, 1.73) |
+| offset after trim, rms of 2000 seeds, mV, model | 0.99 | 0.92 | 1.12 |
+| offset after trim, worst of 2000 seeds, mV, model | 3.31 | 2.94 | 4.18 |
 | seeds above 8 mV after trim | 0 | 0 | 0 |
-| least code margin over 2000 seeds | 19 | 18 | 20 |
+| seeds drawn beyond the simulated samples, of 2000 | 199 | 188 | 260 |
+| seeds whose code the decision noise moved, of 2000 | 285 | 246 | 345 |
+| least code margin over 2000 seeds | 23 | 23 | 22 |
 
-Over input levels from -60 to -20 dBm per tone, the IM3 rises 20 dB per 10 dB and the two-tone
-IIP3 stays within 0.03 dB of its value at -60 dBm. At -10 dBm it moves by up to +0.31 dB, where the
-cubic fitted to the IF loads over plus or minus 130 uA understates their compression. The model's
-two-tone intercept comes within 0.5 dB of the transistor twotone bench at tt only because it holds
-the IF loads' compression, which the three-point estimate cannot see.
+The worst trimmed offset at every corner is at a seed drawn beyond the simulated samples, so it
+is an extrapolation of the Gaussian fits, not a figure of a simulated sample. The worst simulated
+sample of `make mismatch` is 4.07 mV (ff_hot sample 12).
 
-Four inputs of these records are typed in, not fitted. The SSB noise figure is the noise bench's
-figure of CI at db76b22. The pre-trim offset spread is the rms of the untrimmed samples of
-`make mismatch` at 510dd9b (at tt, the rms of both corners' 24 samples, since no tt set is
-recorded). The comparator's spread referred to the IF is the rms of that run's trimmed samples
-less the half-step quantisation, so it lumps the comparator, DNL, kickback and the chopped gm
-offset together. The DAC step is 1.85 mV at every corner, from the design note "Trim step smaller
-than planned" (schematic, tt). No IF channel bandwidth is specified, so the SFDR takes pi/2 of the
-model's IF pole as the noise bandwidth.
+Over input levels from -60 to -30 dBm per tone, the IM3 rises 20 dB per 10 dB and the two-tone
+IIP3 stays within 0.01 dB of its value at -60 dBm. At -20 dBm it moves by -0.06, -0.11 and
+0.00 dB at tt, ss_cold and ff_hot, and at -10 dBm by -0.53, -1.07 and +0.14 dB, where the IF loads
+compress further. The model's two-tone
+intercept at tt, -2.68 dBm, is within 0.11 dB of the transistor twotone bench's -2.57 dBm, and
+7.4 dB below its transconductor alone: the IF loads' compression sets it, which the three-point
+estimate cannot see.
 
 ## Logic
 
@@ -277,45 +285,52 @@ and no slow or fast interconnect corner. The slacks therefore hold the cell corn
 ## Crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
-that the locked corners leave out. This run was at commit 510dd9b, with no uncommitted changes,
-on the extracted core. Every row holds there. The stretch noise figure is missed at all three, as
-at the corners.
+that the locked corners leave out. This run was at commit ed34bfe, with no uncommitted changes, on
+the extracted core (build/crossings.md). Every row holds there. The stretch noise figure is met at
+two crossings and missed by 0.03 dB at the third (fast, 1.89 V, 85 C, high passives), where the
+PMOS load sources give 31% of the output noise; it stands in `signoff/pending` as a figure not met.
 
 | Figure | ss, 1.71 V, -40 C, low passives | ff, 1.71 V, 85 C | ff, 1.89 V, 85 C, high passives |
 |---|---|---|---|
-| conversion gain, dB | 14.02 | 12.60 | 13.15 |
-| three-point IIP3, dBm | +1.98 | +4.76 | +4.70 |
-| SSB noise figure, dB | 14.80 | 15.78 | 16.15 |
-| CMFB phase margin, deg, and unity-gain frequency, MHz | 73.6, 6.7 | 73.0, 5.7 | 70.2, 6.0 |
+| conversion gain, dB | 13.94 | 12.70 | 13.24 |
+| three-point IIP3, dBm | +2.45 | +4.03 | +5.00 |
+| SSB noise figure, estimate from .noise, dB | 13.21 | 13.93 | 14.03 |
+| CMFB phase margin, deg, and unity-gain frequency, MHz | 76.6, 4.82 | 75.6, 4.22 | 71.4, 4.86 |
 | wake: enable to calibrated IF, ns | 1099.3 | 1099.3 | 1099.3 |
-| wake: IF common mode settled within 10 mV, ns | 273.8 | 291.4 | 279.3 |
-| wake: gain after calibration, dB, and final code | 14.02, 32 | 12.61, 32 | 13.15, 32 |
-| supply current, mA | 5.03 | 5.21 | 5.34 |
-| power-down current, uA | 0.0003 | 0.455 | 0.634 |
+| wake: IF common mode settled within 10 mV, ns | 398.7 | 352.7 | 311.1 |
+| wake: gain after calibration, dB, and final code | 13.95, 32 | 12.71, 32 | 13.25, 32 |
+| supply current, mA | 5.02 | 5.20 | 5.33 |
+| power-down current, uA | 0.0004 | 0.457 | 0.635 |
+
+The slowest start-up is at the slow, cold crossing with low passives: 398.7 ns, 51 ns inside the
+450 ns of the `startup` row, against 337.4 ns at ss_cold.
 
 ## Mismatch
 
-`make mismatch` runs the offset bench's 12 fixed-seed samples at ss_cold and ff_hot. This run was
-at commit 510dd9b, with no uncommitted changes, on the extracted core. Every trimmed offset is
-within 8 mV (worst 2.62 mV, ff_hot sample 6) and every final code is at least 25 codes inside the
-DAC. Before trim, three samples are above the stretch row's 8 mV (ss_cold samples 2 and 8,
-ff_hot sample 2). The extraction changes the draw of each sample, so these samples are not those
-of the schematic run.
+`make mismatch` runs the offset bench's 12 fixed-seed samples at every corner. This run was at
+commit ed34bfe, with no uncommitted changes, on the extracted core (build/mismatch.md). Its tt
+samples equal those of CI at 1a929e6 to the last digit. Every trimmed offset is within 8 mV
+(worst 4.07 mV, ff_hot sample 12) and every final code is at least 27 codes inside the DAC. Before
+trim every sample is within the stretch row's 8 mV (worst 7.47 mV, ss_cold sample 8); that row is
+judged at tt only, where the worst is 6.93 mV.
 
-| Sample | ss_cold trimmed, mV | ss_cold untrimmed, mV | ss_cold code margin | ff_hot trimmed, mV | ff_hot untrimmed, mV | ff_hot code margin |
-|---|---|---|---|---|---|---|
-| 1 | 1.126 | 3.719 | 30 | 0.239 | 0.747 | 31 |
-| 2 | 0.572 | 12.614 | 25 | 0.101 | 10.322 | 25 |
-| 3 | 0.819 | 2.253 | 30 | 0.533 | 2.130 | 30 |
-| 4 | 0.695 | 0.206 | 31 | 1.061 | 1.730 | 31 |
-| 5 | 1.853 | 5.311 | 28 | 1.220 | 6.732 | 27 |
-| 6 | 2.030 | 2.602 | 31 | 2.618 | 1.397 | 31 |
-| 7 | 0.244 | 6.579 | 28 | 0.433 | 2.130 | 30 |
-| 8 | 1.885 | 8.311 | 26 | 1.674 | 7.254 | 26 |
-| 9 | 0.619 | 6.051 | 28 | 0.046 | 5.885 | 28 |
-| 10 | 1.454 | 0.196 | 31 | 0.013 | 0.522 | 31 |
-| 11 | 0.191 | 0.717 | 31 | 1.499 | 1.995 | 31 |
-| 12 | 0.724 | 0.185 | 31 | 0.829 | 0.337 | 31 |
+| Sample | tt trimmed, mV | tt untrimmed, mV | tt code | ss_cold trimmed, mV | ss_cold untrimmed, mV | ss_cold code | ff_hot trimmed, mV | ff_hot untrimmed, mV | ff_hot code |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.075 | 5.604 | 29 | 1.450 | 5.247 | 30 | 1.062 | 5.967 | 29 |
+| 2 | 0.627 | 1.191 | 32 | 0.109 | 0.534 | 32 | 0.624 | 1.573 | 33 |
+| 3 | 0.267 | 1.050 | 31 | 0.378 | 1.052 | 31 | 1.399 | 0.928 | 32 |
+| 4 | 0.174 | 2.568 | 33 | 0.658 | 3.138 | 33 | 1.756 | 2.101 | 34 |
+| 5 | 0.323 | 0.229 | 32 | 0.070 | 0.467 | 32 | 0.365 | 0.139 | 32 |
+| 6 | 0.633 | 3.830 | 30 | 0.283 | 3.607 | 30 | 0.676 | 3.946 | 29 |
+| 7 | 0.475 | 3.243 | 30 | 0.198 | 3.088 | 30 | 0.619 | 3.133 | 30 |
+| 8 | 1.536 | 6.932 | 27 | 1.219 | 7.466 | 27 | 1.012 | 6.604 | 27 |
+| 9 | 0.734 | 4.305 | 30 | 0.661 | 4.444 | 30 | 0.974 | 4.126 | 30 |
+| 10 | 0.160 | 2.678 | 33 | 0.517 | 3.078 | 33 | 0.243 | 2.507 | 33 |
+| 11 | 0.574 | 4.607 | 29 | 0.433 | 4.911 | 29 | 0.146 | 4.476 | 29 |
+| 12 | 1.800 | 1.284 | 32 | 0.893 | 0.412 | 32 | 4.070 | 1.834 | 33 |
+
+The code column is the final code; mid scale is 32, and the code margin of the `trim_range` row is
+the distance to the nearer end.
 
 ## Curves
 
@@ -356,8 +371,9 @@ above.
 Every row and stretch row is met in the CI run at 1a929e6, which took 1445 s of wall time and
 8545 s of CPU, inside the aims of 1800 s and 11,000 s. These are open:
 
-- The stretch noise figure is met by 0.06 dB at ss_cold. The PMOS load sources give the largest
-  share of the output noise there (31%).
+- The stretch noise figure is met by 0.06 dB at ss_cold and missed by 0.03 dB (14.03 dB) at the
+  crossing ff, 1.89 V, 85 C, high passives, outside the locked corners; `signoff/pending` lists
+  it. The PMOS load sources give the largest share of the output noise at both (31%).
 - The gm pair's gate resistance is 9.22 ohm per side at the kit's nominal sheet and contact
   values and 13.46 ohm at its high-end values. The noise bench carries the high-end figure.
 - The quad's dummies load IFP with 10.3 fF and IFN with nothing.

@@ -47,7 +47,7 @@ With the CMFB amplifier changed for start-up, the rows read as follows on the ex
 | two-tone IIP3 at -30 dBm per tone (stretch), dBm | at least -4 | -2.57 | | |
 | model's conversion gain, dB, and its error against transistors | at least 8, at most 1 | 14.02, 0.102 | | |
 
-The two-tone IIP3 at tt fell from -0.87 dBm in CI at 3886977 to -2.57 dBm. We have not traced the cause; the two-tone sees the IF loads compress, which the three-point estimate does not.
+The two-tone IIP3 at tt fell from -0.87 dBm in CI at 3886977 to -2.57 dBm. The cause is the longer PMOS load sources. In scratch copies of ed34bfe run on the schematic at tt (the core's layout key taken out), with only the sources' length changed, the twotone bench gives -2.54 dBm at 640/2 um and -0.45 dBm at 640/1 um, and the model bench with `make twotone CORNER=tt` gives -2.70 and -0.34 dBm, while the model's transconductor alone stays at +4.75 dBm in both. The loss is therefore in the IF loads' compression: at the same current the long sources need a larger drain-source voltage to stay in saturation, so they compress sooner on the IF swing. The conversion gain moves from 13.78 to 13.97 dB (twotone bench). We keep 640/2 um, since the sources at 640/1 um missed the stretch noise figure, and the two-tone row (at least -4 dBm) holds with 1.4 dB to spare.
 
 The offset bench at tt, 12 mismatch samples, gives a trimmed offset of at most 1.80 mV (sample 12), an untrimmed offset of at most 6.93 mV (sample 8) and final codes at least 27 codes inside either end of the DAC.
 

@@ -48,38 +48,32 @@ make twotone: failed at ss_cold, ff_hot; see build/twotone.md
 
 The corners that have all their records are still tabled, and make exits with an error.
 
-## Figures of a trial run
+## Figures of the full records
 
-We ran the path once from an empty `build/`, with two offset samples a corner to keep it short. At tt this was `make mismatch CORNER=tt JOBS=2 MISMATCH_SAMPLES=2` and `make model-inputs CORNER=tt MODEL_JOBS=2` at 4cdb605. At ss_cold and ff_hot it was `make model-inputs CORNER=ss_cold MODEL_JOBS=2`, the same at ff_hot, and `make mismatch MISMATCH_CORNERS=ss_cold,ff_hot JOBS=2 MISMATCH_SAMPLES=2`, between 549a12a and a17f37e. None of these commits changed a schematic, the layout or a deck, so every record is of the same circuit. `make twotone` then ran at a17f37e. The model bench and the noise bench ran on the extracted core, and the comparator, DAC and bias cells are schematics. The tt figures are identical to those of the first run of the same decks at 3396c46.
+At ed34bfe (split-degeneration transconductor, extracted core) the records were made in a clean
+clone with every corner at once: `make mismatch JOBS=5` (the offset rows' 12 samples at each
+corner), `make model-inputs MODEL_JOBS=2` beside it, then `make twotone`. The comparator-alone deck
+ran with its instance as it is now committed (see the design note "Comparator deck left with a
+removed port"). The tt offset samples equal those of CI at 1a929e6 to the last digit.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SSB noise figure (noise bench), dB | 15.48 | 16.12 | 14.93 |
-| IF common mode (model bench), V | 1.249 | 1.178 | 1.317 |
-| IF resistance, LO-averaged (model bench), ohm | 2226 | 2506 | 1876 |
-| DAC step, mean (least, largest), mV | 1.89 (1.70, 1.90) | 1.97 (1.77, 1.99) | 1.70 (1.55, 1.71) |
+| SSB noise figure (noise bench), dB | 13.51 | 13.94 | 13.23 |
+| IF common mode (model bench), V | 1.248 | 1.181 | 1.314 |
+| DAC step, mean (least, largest), mV | 1.93 (1.74, 1.94) | 2.00 (1.78, 2.02) | 1.72 (1.57, 1.73) |
 | Comparator offset, mean and sigma of 30 samples, mV | +0.31, 0.68 | +0.27, 0.59 | +0.36, 0.85 |
 | Comparator preamplifier noise, rms, mV | 0.25 | 0.19 | 0.32 |
-| IF noise per decision, rms (model), mV | 0.27 | 0.30 | 0.25 |
-| Offset before trim, rms of offset bench samples 1 and 2, mV | 8.22 | 9.30 | 7.32 |
-| SFDR in 1 MHz about the IF (model), dB | 65.4 | 64.6 | 66.0 |
-| Offset after trim, rms of 2000 seeds (model), mV | 1.03 | 0.93 | 1.14 |
-| Offset after trim, worst (model), mV | 3.29, extrapolated | 3.14, extrapolated | 4.08, extrapolated |
-| Seeds drawn beyond the simulated samples, of 2000 | 406 | 438 | 430 |
-| Seeds whose code the decision noise moved, of 2000 | 332 | 277 | 387 |
-| Least code margin (model) | 12 | 10 | 12 |
+| IF noise per decision, rms (model), mV | 0.22 | 0.22 | 0.20 |
+| Offset before trim, rms of the 12 offset bench samples, mV | 3.68 | 3.77 | 3.64 |
+| SFDR in 1 MHz about the IF (model), dB | 65.2 | 64.6 | 66.1 |
+| Offset after trim, rms of 2000 seeds (model), mV | 0.99 | 0.92 | 1.12 |
+| Offset after trim, worst (model), mV | 3.31, extrapolated | 2.94, extrapolated | 4.18, extrapolated |
+| Seeds drawn beyond the simulated samples, of 2000 | 199 | 188 | 260 |
+| Seeds whose code the decision noise moved, of 2000 | 285 | 246 | 345 |
+| Least code margin (model) | 23 | 23 | 22 |
 
-At tt the forced-code run puts codes 0, 31, 32 and 63 at +59.4, +0.85, -0.85 and -59.4 mV. Two offset samples only prove the path, so each pre-trim spread above stands on samples 1 and 2. The full records need `make mismatch` with the rows' own 12 samples at each corner.
-
-The cost of these runs, as the shell counts the CPU time of its children on this machine, is below. At the same rate the 12 offset samples of one corner take about 4,000 s of CPU.
-
-| Run | CPU, s | Wall, s |
-|---|---|---|
-| `make mismatch` at tt, two offset samples | 684 | 369 |
-| `make mismatch` at ss_cold and ff_hot, two offset samples each | 1,322 | 682 |
-| `make model-inputs` at tt (model bench, noise bench, DAC, 30 comparator samples) | 384 | 277 |
-| `make model-inputs` at ss_cold | 376 | 273 |
-| `make model-inputs` at ff_hot | 385 | 281 |
-| `make twotone` at every corner | 436 | 437 |
-
-None of these runs is part of CI. CI runs the model bench alone, in the `model_agreement` and `model_gain` rows and in the planted bias fault.
+The comparator figures equal those of an earlier trial run on the transconductor with two sinks,
+since the comparator alone is the same cell; the DAC steps moved by under 0.05 mV with the IF
+resistance. The runs shared the 8 cores, so their wall times from the logs' first and last writes
+are only a guide: `make mismatch` 60 min for 36 samples with 5 at once, `make model-inputs`
+21 min, and `make twotone` 11 min. The shell's CPU account was not taken.
