@@ -64,7 +64,8 @@ op
 let scaled = inject * offset / (v(rfp) - v(rfn))
 alterparam inject = $&scaled
 reset
-tran 20p 2.655u 0 20p
+* Maximum step 40 ps: against 20 ps it moved no figure by more than 0.04 dB or 0.001 mV (design note "CI records cut to the windows they read").
+tran 20p 2.655u 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn) i(vdd)

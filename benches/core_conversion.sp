@@ -50,7 +50,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias_pin en clk cmpen cmp t5 t4 t3 t2 t1 t0 
 .save v(ifp) v(ifn) v(rfsp) v(rfsn)
 .control
 op
-tran 20p 1.25u 0 20p
+* Maximum step 40 ps: against 20 ps it moved no figure by more than 0.04 dB or 0.001 mV (design note "CI records cut to the windows they read").
+tran 20p 1.25u 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata core_conversion.txt v(ifp) v(ifn) v(rfsp) v(rfsn)

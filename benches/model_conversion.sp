@@ -30,7 +30,8 @@ rif ifp ifn 50k
 .control
 set num_threads=1
 op
-tran 20p ${STOP} 0 20p
+* Maximum step 40 ps: against 20 ps it moved no figure by more than 0.04 dB or 0.001 mV (design note "CI records cut to the windows they read").
+tran 20p ${STOP} 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(ifp) v(ifn) v(rfsp) v(rfsn)

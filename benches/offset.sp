@@ -46,7 +46,8 @@ aout [ddone dcmpen d5 d4 d3 d2 d1 d0] [done cmpen t5 t4 t3 t2 t1 t0] to_analog
 
 .save v(ifp) v(ifn) v(en) v(clk) v(done) v(cmp) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * The record ends just after the second trimmed window of offset_post.py.
-.tran 20p 1.375u 0 20p
+* Maximum step 40 ps: against 20 ps it moved no figure by more than 0.04 dB or 0.001 mV (design note "CI records cut to the windows they read").
+.tran 20p 1.375u 0 40p
 .control
 run
 set wr_singlescale

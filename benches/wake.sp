@@ -45,7 +45,8 @@ aout [ddone dcmpen d5 d4 d3 d2 d1 d0] [done cmpen t5 t4 t3 t2 t1 t0] to_analog
 
 .save v(ifp) v(ifn) v(en) v(clk) v(done) v(rfsp) v(rfsn) i(vdd) i(vibias) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * The record ends with the tone window of wake_post.py, one IF period from 1.35 us.
-.tran 20p 1.85u 0 20p
+* Maximum step 40 ps: against 20 ps it moved no figure by more than 0.04 dB or 0.001 mV (design note "CI records cut to the windows they read").
+.tran 20p 1.85u 0 40p
 .control
 run
 set wr_singlescale

@@ -142,3 +142,41 @@ lanes, so the mixer's keeps six cores.
 The cmfb bench still gave the comparator a PB pin after the cell lost its port, so ngspice stopped
 on the instance and `cmfb_phase_margin` was not measured. The bench now matches the cell (phase
 margin 71.7, 68.7 and 74.6 deg at tt, ss_cold and ff_hot, as before).
+
+## Maximum step of 40 ps
+
+The clean-clone `.ci/run` at 9863a3a passed in both configurations but took 1887 s of wall time
+and 11,011 s of CPU, over the aims of 1800 s and 11,000 s. It ran the same benches, decks and
+circuit as 1a929e6, which took 1445 s and 8545 s. Each bench took about 30% more CPU on this
+machine that day (an offset sample 446 s against 346 s), so the work had not grown. We measured the
+larger maximum step that the cuts above had left unmeasured, and took it on the five long
+transients: offset, wake, conversion, the core's conversion and the model bench's conversion. Every
+bench keeps `reltol=1e-4`, every row its corners and the offset rows their 12 samples.
+
+Each "after" run is `signoff sim` of scratch copies of 9863a3a with only the `.tran` line changed,
+one ngspice thread a run; each "before" figure is that of the clean-clone CI at 9863a3a, the same
+circuit with 20 ps. The offset ran all 12 CI samples at tt, the wake at every corner, the two
+conversions at every corner and the model bench at tt.
+
+| Figure | Run | 20 ps | 40 ps | Largest difference | Allowed |
+|---|---|---|---|---|---|
+| offset after trim, 12 samples | offset, tt | 0.075 to 1.800 mV | 0.074 to 1.800 mV | 0.001 mV | 0.1 mV |
+| offset before trim, 12 samples | offset, tt | 0.229 to 6.932 mV | 0.230 to 6.931 mV | 0.001 mV | 0.1 mV |
+| final code, 12 samples | offset, tt | 27 to 33 | the same, sample by sample | 0 | |
+| gain after calibration | wake, tt, ss_cold, ff_hot | 13.915, 14.494, 12.596 dB | 13.901, 14.479, 12.580 dB | 0.016 dB | 0.05 dB |
+| enable to calibrated IF | wake, every corner | 1099.31 ns | 1099.31 ns | 0 | 1 ns |
+| IF common mode within 10 mV | wake, ss_cold and ff_hot | 337.35, 360.35 ns | 337.35, 360.35 ns | 0 | 1 ns |
+| IF common mode within 10 mV | wake, tt | 320.92 ns | 320.92 ns | 0 | 1 ns |
+| conversion gain | conversion, tt, ss_cold, ff_hot | 13.908, 14.495, 12.577 dB | 13.886, 14.471, 12.556 dB | 0.024 dB | 0.05 dB |
+| gain with the IF displaced | conversion, every corner | 13.654, 14.154, 12.412 dB | 13.631, 14.131, 12.393 dB | 0.023 dB | 0.05 dB |
+| three-point IIP3 | conversion, every corner | +3.66, +3.37, +3.44 dBm | +3.64, +3.39, +3.40 dBm | 0.04 dB | 0.2 dB |
+| core's conversion gain | core's conversion, every corner | 13.908, 14.495, 12.577 dB | 13.886, 14.471, 12.555 dB | 0.022 dB | 0.05 dB |
+| transistor conversion gain | model bench, tt | 13.921 dB | 13.899 dB | 0.022 dB | 0.05 dB |
+| model against transistors | model bench, tt | 0.102 dB | 0.124 dB | 0.022 dB | |
+
+The time points (ngspice's data rows) fall by 12% for the offset (128,835 to 113,866 at sample 1)
+and 20% for the conversions (174,556 to 140,323 at tt; the core's 82,179 to 65,660). At 80 ps the
+offset took 111,274 at sample 1, only 2% fewer than at 40 ps, since the truncation error then sets
+most steps, so we stopped at 40 ps. CPU per run varied by up to 13% between two runs of the same
+deck beside the same load here, so the time points are the better measure of the saving. The model
+bench at ss_cold and ff_hot and the wake's time points were not compared.
