@@ -297,9 +297,10 @@ one operating point of the split degeneration at ss_cold run in a scratch copy (
    * - R35
      - CI took 2279 s of wall time on 8 cores and about 14,500 s of CPU.
      - high
-     - Records cut to the windows they read, and the crossed-comparator fault aimed at a short
-       bench of the search's first decisions.
-     - ``.ci/run`` prints its wall time and CPU sum; the design note "CI records cut to the
+     - Records cut to the windows they read, the crossed-comparator fault aimed at a short
+       bench of the search's first decisions, and a 40 ps maximum step on the five long
+       transients, each compared with the figure it replaced.
+     - ``.ci/run`` prints its wall time and CPU sum (1600 s and 9467 s at 87ca277); the design note "CI records cut to the
        windows they read"; the row ``search_decisions``, which the crossed-comparator fault fails
    * - R36
      - Once the bias cell is drawn, a fault planted in ``bias.sch`` alone changes nothing that is

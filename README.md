@@ -27,25 +27,25 @@ trims a current DAC until a comparator at the IF outputs sees no differential of
 Every row of the specification is met at every corner that it names, with the core (gm, quad and
 IF load) drawn and extracted. The figures are the worst over the row's corners (tt, ss_cold and
 ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. They come from the
-`.ci/run` of commit 1a929e6 in a clean clone beside the shared lock with an empty HOME, which ended
+`.ci/run` of commit 87ca277 in a clean clone beside the shared lock with an empty HOME, which ended
 in SIGNOFF PASS for both configurations. "Extracted" means the core's capacitance-only extraction
 with lobuf, bias, cmfbamp, trimdac and comparator as schematics with estimated wire loads.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| conversion gain | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion |
-| IIP3, three-point estimate | at least -6 dBm | +3.37 dBm | ss_cold | extracted | conversion |
+| conversion gain | at least 8 dB | 12.56 dB | ff_hot | extracted | conversion |
+| IIP3, three-point estimate | at least -6 dBm | +3.39 dBm | ss_cold | extracted | conversion |
 | SSB noise figure, estimate from .noise | at most 18 dB | 13.94 dB | ss_cold | extracted | noise |
 | IF offset after trim | at most 8 mV | 1.80 mV | tt, sample 12 | extracted | offset |
 | final code inside the DAC | at least 1 code | 27 codes | tt, sample 8 | extracted | offset |
 | enable to calibrated IF | at most 1500 ns | 1099.3 ns | every corner | extracted | wake |
 | enable to IF common mode within 10 mV | at most 450 ns | 360.4 ns | ff_hot | extracted | wake |
-| gain of the whole circuit after calibration, tt | at least 8 dB | 13.92 dB | tt | extracted | wake |
-| gain of the whole circuit after calibration | at least 8 dB | 12.60 dB | ff_hot | extracted | wake |
+| gain of the whole circuit after calibration, tt | at least 8 dB | 13.90 dB | tt | extracted | wake |
+| gain of the whole circuit after calibration | at least 8 dB | 12.58 dB | ff_hot | extracted | wake |
 | supply current | at most 9 mA | 5.20 mA | tt | extracted | wake |
 | power-down current | at most 5 uA | 0.64 uA | ff_hot | extracted | powerdown |
 | CMFB phase margin | at least 45 deg | 70.0 deg | ss_cold | extracted | cmfb |
-| model against transistors | at most 1 dB | 0.126 dB | ss_cold | model and extracted | model |
+| model against transistors | at most 1 dB | 0.150 dB | ss_cold | model and extracted | model |
 | model's conversion gain (own row) | at least 8 dB | 12.67 dB | ff_hot | model | model |
 | wrong decisions of the search's first two strobes (own row) | 0 | 0 | every corner | extracted | search |
 | RTL testbench failures | 0 | 0 | none | Icarus | rtl |
@@ -53,7 +53,7 @@ with lobuf, bias, cmfbamp, trimdac and comparator as schematics with estimated w
 | flow violations | 0 | 0 | slow and fast Liberty | flow's routed layout | flow |
 | setup slack | at least 0 ns | 26.53 ns | ss_100C_1v60 | flow's routed layout | flow |
 | hold slack | at least 0 ns | 0.177 ns | ff_n40C_1v95 | flow's routed layout | flow |
-| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion of the core |
+| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.55 dB | ff_hot | extracted | conversion of the core |
 | two-tone IIP3 (stretch) | at least -4 dBm | -2.57 dBm | tt | extracted | twotone |
 | SSB noise figure (stretch) | at most 14 dB | 13.94 dB | ss_cold | extracted | noise |
 | IF offset before trim (stretch) | at most 8 mV | 6.93 mV | tt, sample 8 | extracted | offset |
@@ -67,38 +67,45 @@ corner, the model's long records, the crossings and mismatch records, and the ma
 
 ### CI time
 
-That run took 1445 s of wall time on 8 cores, against an aim of 1800 s, and 8545 s of CPU summed
+That run took 1600 s of wall time on 8 cores, against an aim of 1800 s, and 9467 s of CPU summed
 over every child process (the shell's `times`), against 11,000 s. `make test` runs the mixer's
 configuration with `-j 7` and the core's with `-j 1`. The table gives the seconds of each bench
 and check, from the creation and last write of each run's log (`benches/cpu_table.py` over the run
-folders of that run). Each simulation has one thread, so this is close to its CPU time.
+folders of that run). Each simulation has one thread, so this is close to its CPU time; the
+"faults" rows span the faults' own runs, which are also listed apart, so the sum overstates.
 
 | Configuration | Bench or check | Runs | Seconds |
 |---|---|---:|---:|
-| cesmix | spec/offset | 12 | 4151 |
-| cesmix | spec/wake | 3 | 1270 |
-| cesmix | spec/conversion | 3 | 1223 |
-| core | spec/conversion | 3 | 641 |
-| cesmix | spec/model | 3 | 483 |
-| cesmix | faults/gm_mirror/run/spec/model | 3 | 374 |
-| cesmix | faults | 3 | 306 |
-| cesmix | spec/twotone | 1 | 201 |
-| cesmix | spec/search | 3 | 99 |
-| cesmix | faults/crossed_comparator/run/spec/search | 3 | 79 |
-| cesmix | spec/flow | 1 | 60 |
+| cesmix | spec/offset | 12 | 4560 |
+| cesmix | spec/wake | 3 | 1493 |
+| cesmix | spec/conversion | 3 | 1190 |
+| core | spec/conversion | 3 | 653 |
+| cesmix | spec/model | 3 | 616 |
+| cesmix | faults/gm_mirror/run/spec/model | 3 | 429 |
+| cesmix | faults | 3 | 361 |
+| cesmix | spec/twotone | 1 | 238 |
+| cesmix | spec/search | 3 | 122 |
+| cesmix | faults/crossed_comparator/run/spec/search | 3 | 114 |
+| cesmix | spec/flow | 1 | 63 |
 | cesmix | spec/powerdown | 1 | 33 |
 | cesmix | spec/noise | 3 | 25 |
 | core | drc | 1 | 13 |
-| core | faults | 1 | 5 |
+| core | faults | 1 | 8 |
 | cesmix | spec/cmfb | 3 | 4 |
-| core | cells | 1 | 3 |
-| core | faults/quad_drain/run/cells | 1 | 3 |
-| cesmix | cells | 1 | 2 |
-| cesmix | faults/crossed_comparator/run/cells | 1 | 2 |
-| cesmix | faults/gm_mirror/run/cells | 1 | 2 |
+| core | cells | 1 | 4 |
+| core | faults/quad_drain/run/cells | 1 | 4 |
+| cesmix | cells | 1 | 3 |
+| cesmix | faults/crossed_comparator/run/cells | 1 | 3 |
+| cesmix | faults/gm_mirror/run/cells | 1 | 3 |
 | cesmix | faults/logic_keep_bit/run/spec/rtl | 1 | 0 |
 | cesmix | spec/rtl | 1 | 0 |
-| all | | 54 | 8979 |
+| all | | 54 | 9939 |
+
+The same benches took 1887 s and 11,011 s in the clean-clone CI at 9863a3a, over both aims, and
+1445 s and 8545 s at 1a929e6 on an earlier day. With the same decks, each bench took about 30%
+more CPU at 9863a3a than at 1a929e6. The five long transients then took a 40 ps maximum step in place of 20 ps,
+which cut their time points by 12% (offset) to 20% (conversion) and moved no figure by more than
+0.04 dB or 0.001 mV (design note "CI records cut to the windows they read").
 
 The offset bench's 12 samples take almost half of the CPU. The records of the long benches are cut
 to the windows that their post scripts read, and the crossed-comparator fault runs the short search
@@ -168,10 +175,10 @@ kit's device generators and joins them with rectangles and vias. The matching is
 `layout/plot.py` draws the picture above from the GDS that `make layout` writes, and
 `layout/couplings.py` prints the eight LO couplings from an extraction of its own. The core takes
 24,323 um² and the extraction adds 1,917 fF of wiring capacitance, as printed by the `signoff run
-signoff/core.toml` of the CI run at 1a929e6.
+signoff/core.toml` of the CI run at 87ca277.
 
-These checks of the drawn core passed in the CI run at 1a929e6, and the couplings are as
-`layout/couplings.py` printed them on that run's GDS:
+These checks of the drawn core passed in the CI runs at 1a929e6 and 87ca277, whose layout scripts
+are the same, and the couplings are as `layout/couplings.py` printed them on the GDS of 1a929e6:
 
 - The four switches of the quad have equal drain and source areas within 5% in the extracted
   netlist, and the four dummies sit at the ends (`tests/test_layout.py`).

@@ -76,24 +76,24 @@ trimdac and comparator as schematics with estimated wire loads. Each figure is t
 corners that its row names (tt, ss_cold and ff_hot unless marked) and, for the offset rows, over 12
 fixed-seed mismatch samples at tt. Source says whether a figure comes from the extracted core, the
 schematic or the model. The figures are from the `signoff run` of `.ci/run` in a clean clone of
-commit 1a929e6 beside the shared lock, with an empty HOME, which ended in SIGNOFF PASS for both
+commit 87ca277 beside the shared lock, with an empty HOME, which ended in SIGNOFF PASS for both
 configurations.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| conversion gain | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion |
-| IIP3, three-point estimate | at least -6 dBm | +3.37 dBm | ss_cold | extracted | conversion |
+| conversion gain | at least 8 dB | 12.56 dB | ff_hot | extracted | conversion |
+| IIP3, three-point estimate | at least -6 dBm | +3.39 dBm | ss_cold | extracted | conversion |
 | SSB noise figure (estimate from .noise) | at most 18 dB | 13.94 dB | ss_cold | extracted | noise |
 | IF offset after trim | at most 8 mV | 1.80 mV | tt, sample 12 | extracted | offset |
 | final code inside the DAC | at least 1 code | 27 codes | tt, sample 8 | extracted | offset |
 | enable to calibrated IF | at most 1500 ns | 1099.3 ns | every corner | extracted | wake |
 | enable to IF common mode within 10 mV | at most 450 ns | 360.4 ns | ff_hot | extracted | wake |
-| gain of the whole circuit after calibration, tt | at least 8 dB | 13.92 dB | tt | extracted | wake |
-| gain of the whole circuit after calibration | at least 8 dB | 12.60 dB | ff_hot | extracted | wake |
+| gain of the whole circuit after calibration, tt | at least 8 dB | 13.90 dB | tt | extracted | wake |
+| gain of the whole circuit after calibration | at least 8 dB | 12.58 dB | ff_hot | extracted | wake |
 | supply current | at most 9 mA | 5.20 mA | tt | extracted | wake |
 | power-down current | at most 5 uA | 0.64 uA | ff_hot | extracted | powerdown |
 | CMFB phase margin | at least 45 deg | 70.0 deg | ss_cold | extracted | cmfb |
-| model against transistors | at most 1 dB | 0.126 dB | ss_cold | model and extracted | model |
+| model against transistors | at most 1 dB | 0.150 dB | ss_cold | model and extracted | model |
 | model's conversion gain (our own row) | at least 8 dB | 12.67 dB | ff_hot | model | model |
 | wrong decisions of the search's first two strobes (our own row) | 0 | 0 | every corner | extracted | search |
 | RTL testbench | 0 failures | 0 | none | Icarus | rtl |
@@ -101,7 +101,7 @@ configurations.
 | flow violations | 0 | 0 | slow and fast Liberty | flow's routed layout | flow |
 | setup slack | at least 0 ns | 26.53 ns | ss_100C_1v60 | flow's routed layout | flow |
 | hold slack | at least 0 ns | 0.177 ns | ff_n40C_1v95 | flow's routed layout | flow |
-| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.58 dB | ff_hot | extracted | conversion of the core |
+| core's conversion gain (`signoff/core.toml`) | at least 8 dB | 12.55 dB | ff_hot | extracted | conversion of the core |
 | two-tone IIP3 (stretch) | at least -4 dBm | -2.57 dBm | tt | extracted | twotone |
 | SSB noise figure (stretch) | at most 14 dB | 13.94 dB | ss_cold | extracted | noise |
 | IF offset before trim (stretch) | at most 8 mV | 6.93 mV | tt, sample 8 | extracted | offset |
@@ -117,16 +117,16 @@ The benches print more than their rows. Per corner, from the same CI run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion gain, dB | 13.91 | 14.50 | 12.58 |
-| gain with each IF output displaced by a DC current, dB | 13.65 (0.145 V) | 14.15 (0.164 V) | 12.41 (0.122 V) |
-| three-point IIP3, dBm (gate offset read back within 0.4%) | +3.66 | +3.37 | +3.44 |
+| conversion gain, dB | 13.89 | 14.47 | 12.56 |
+| gain with each IF output displaced by a DC current, dB | 13.63 (0.145 V) | 14.13 (0.164 V) | 12.39 (0.122 V) |
+| three-point IIP3, dBm (gate offset read back within 0.4%) | +3.64 | +3.39 | +3.40 |
 | two-tone IIP3 at -30 dBm per tone, dBm | -2.57 | | |
 | SSB noise figure, dB | 13.51 | 13.94 | 13.23 |
 | IF common mode, V | 1.248 | 1.181 | 1.314 |
 | CMFB phase margin, deg, and unity-gain frequency, MHz | 74.0, 4.9 | 70.0, 5.7 | 77.5, 4.1 |
 | wake: enable to calibrated IF, ns, and clock edges to DONE | 1099.3, 11 | 1099.3, 11 | 1099.3, 11 |
 | wake: IF common mode within 10 mV, ns | 320.9 | 337.4 | 360.4 |
-| wake: gain after calibration, dB, and final code | 13.92, 32 | 14.49, 32 | 12.60, 32 |
+| wake: gain after calibration, dB, and final code | 13.90, 32 | 14.48, 32 | 12.58, 32 |
 | wake: residual IF offset after trim without mismatch, mV | 0.79 | 0.81 | 0.74 |
 | supply current, mA | 5.20 | 5.05 | 5.29 |
 | power-down current, uA | | | 0.64 |
@@ -202,14 +202,14 @@ IF load, and a short lobuf transient). The conversion gain is (2/pi) c1 R_L with
 added in dB, where R_L is the IF load with the quad held in one state.
 
 These are from the model bench in the same CI run (the model, and the bench's own transistor
-conversion on the extracted core with lobuf, bias and cmfbamp). One corner takes about 2 min 40 s of
-one thread.
+conversion on the extracted core with lobuf, bias and cmfbamp). One corner took about 3 min 25 s of
+one thread in that run (616 s for the three).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | conversion gain, model, dB | 14.02 | 14.64 | 12.67 |
-| conversion gain, the bench's transistor run, dB | 13.92 | 14.51 | 12.59 |
-| model against transistors, dB | 0.102 | 0.126 | 0.084 |
+| conversion gain, the bench's transistor run, dB | 13.90 | 14.49 | 12.57 |
+| model against transistors, dB | 0.124 | 0.150 | 0.106 |
 | (2/pi) c1 R_L, dB | 15.08 | 15.66 | 14.07 |
 | input network, dB | -0.30 | -0.28 | -0.33 |
 | gm curvature at 10 mV EMF, dB | -0.0004 | -0.0003 | -0.0004 |
@@ -337,39 +337,43 @@ the distance to the nearer end.
 ![Conversion gain and IIP3 over the corners](gain_iip3.png)
 
 The conversion gain and three-point IIP3 of the conversion bench on the extracted core, with the
-model's gain beside the measured gain, from the CI run at 3886977.
+model's gain beside the measured gain, from the CI run at 87ca277.
 
 ![Two-tone spectrum](twotone_spectrum.png)
 
 The differential IF of the twotone bench at tt (transistors, extracted core) over its 1 us
-record, with two tones of -30 dBm available each. The IM3 products at 1 and 4 MHz sit 58 dB
-below the tones.
+record, with two tones of -30 dBm available each. The IM3 products at 1 and 4 MHz sit 54.9 and
+55.1 dB below the tones.
 
 ![Noise contributions](noise_shares.png)
 
 The share of each group of noise generators in the output noise at 2 MHz, from the noise bench at
-tt (an estimate from .noise with the quad held at each LO state).
+tt (an estimate from .noise with the quad held at each LO state). Groups under 0.5% are left out;
+the tail's share is 0.0%.
 
 ![Wake](wake.png)
 
 A wake at tt with no mismatch, EN just after a clock edge. The IF common mode starts at VDD,
-dips while the sinks turn on ahead of the PMOS sources, and is back within 10 mV by 286 ns. The
-search starts from mid code at the 5th clock edge, and DONE rises on the 11th. The RF tone is
-switched on 1.3 us into the record.
+falls to about 0.25 V while the tail turns on ahead of the PMOS sources, and is back within 10 mV
+by 321 ns. The search starts from mid code at the 5th clock edge, and DONE rises on the 11th. The
+RF tone is switched on 1.3 us into the record.
 
 ![Drawn core](core_layout.png)
 
-The drawn core (gm, quad and IF load, 21,057 um²), from the GDS that `make layout` writes.
+The drawn core (gm, quad and IF load, 151 by 161 um, 24,323 um² as the core's sign-off prints
+it), drawn by `layout/plot.py` from the GDS that `make layout` wrote at 8a31f98. `layout/core.tcl`
+has not changed since, and the CI run at 87ca277 drew the same area.
 
 The spectrum, noise and wake plots are drawn by `doc/plots.py` from the records that the record
-targets of `make datasheet` kept from the tt runs of twotone, noise and wake at commit 0193fa1
-(extracted core). The noise figure of that run is 15.48 dB and the wake's figures equal those of the table
-above.
+targets of `make -j 3 datasheet` kept from the tt runs of twotone, noise and wake in the clean
+clone of 87ca277 after its CI run (extracted core). Their figures equal those of the tables above:
+two-tone IIP3 -2.57 dBm, noise figure 13.51 dB, IF common mode settled at 320.9 ns and DONE at
+1099.3 ns.
 
 ## Not met or not run
 
-Every row and stretch row is met in the CI run at 1a929e6, which took 1445 s of wall time and
-8545 s of CPU, inside the aims of 1800 s and 11,000 s. These are open:
+Every row and stretch row is met in the CI run at 87ca277, which took 1600 s of wall time and
+9467 s of CPU, inside the aims of 1800 s and 11,000 s. These are open:
 
 - The stretch noise figure is met by 0.06 dB at ss_cold and missed by 0.03 dB (14.03 dB) at the
   crossing ff, 1.89 V, 85 C, high passives, outside the locked corners; `signoff/pending` lists
