@@ -286,7 +286,8 @@ and no slow or fast interconnect corner. The slacks therefore hold the cell corn
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 that the locked corners leave out. This run was at commit ed34bfe, with no uncommitted changes, on
-the extracted core (build/crossings.md). Every row holds there. The stretch noise figure is met at
+the extracted core (build/crossings.md), with the 20 ps maximum step that the long transients had
+then; at the locked corners the 40 ps step of 87ca277 moved the same figures by at most 0.04 dB. Every row holds there. The stretch noise figure is met at
 two crossings and missed by 0.03 dB at the third (fast, 1.89 V, 85 C, high passives), where the
 PMOS load sources give 31% of the output noise; it stands in `signoff/pending` as a figure not met.
 
@@ -308,8 +309,9 @@ The slowest start-up is at the slow, cold crossing with low passives: 398.7 ns, 
 ## Mismatch
 
 `make mismatch` runs the offset bench's 12 fixed-seed samples at every corner. This run was at
-commit ed34bfe, with no uncommitted changes, on the extracted core (build/mismatch.md). Its tt
-samples equal those of CI at 1a929e6 to the last digit. Every trimmed offset is within 8 mV
+commit ed34bfe, with no uncommitted changes, on the extracted core (build/mismatch.md), with the
+offset bench's 20 ps maximum step of that commit. Its tt samples equal those of CI at 1a929e6 to
+the last digit, and those of CI at 87ca277 (40 ps) within 0.001 mV. Every trimmed offset is within 8 mV
 (worst 4.07 mV, ff_hot sample 12) and every final code is at least 27 codes inside the DAC. Before
 trim every sample is within the stretch row's 8 mV (worst 7.47 mV, ss_cold sample 8); that row is
 judged at tt only, where the worst is 6.93 mV.
