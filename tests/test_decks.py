@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from model import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build/netlists"
 DECKS = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob("*.spice")) \
@@ -12,24 +14,8 @@ DECKS = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob
 
 
 def cards(path):
-    """The deck's cards with continuations joined, comments and .control blocks left out."""
-    joined, control = [], False
-    for line in path.read_text().splitlines():
-        stripped = line.strip()
-        lower = stripped.lower()
-        if lower.startswith(".control"):
-            control = True
-        if control:
-            control = not lower.startswith(".endc")
-            continue
-        if not stripped or stripped.startswith("*"):
-            continue
-        stripped = stripped.split(";")[0].split("$ ")[0].rstrip()
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
+    """The file's cards through the project's reader; a bench deck's first line is its title."""
+    return measure.spice_lines(path, top=path.suffix == ".sp")
 
 
 def subcircuit_ports(paths):
@@ -37,8 +23,8 @@ def subcircuit_ports(paths):
     for path in paths:
         for card in cards(path):
             words = card.split()
-            if words[0].lower() == ".subckt":
-                ports[words[1].lower()] = len([w for w in words[2:] if "=" not in w])
+            if words[0] == ".subckt":
+                ports[words[1]] = len([w for w in words[2:] if "=" not in w])
     return ports
 
 
@@ -54,10 +40,10 @@ def test_instances_match_their_ports(ports, deck):
     wrong = []
     for card in cards(deck):
         words = card.replace("(", " ").replace(")", " ").split()
-        if not words[0].lower().startswith("x"):
+        if not words[0].startswith("x"):
             continue
         nodes = [w for w in words[1:] if "=" not in w]
-        name = nodes[-1].lower()
+        name = nodes[-1]
         if name in ports and len(nodes) - 1 != ports[name]:
             wrong.append(f"{words[0]}: {len(nodes) - 1} nodes for {name} of {ports[name]} ports")
     assert not wrong, "; ".join(wrong)
